@@ -1,0 +1,54 @@
+# Onrung — distributed-amplifier compiler for IHP SG13G2.
+#   make        set up, build and sign off the default design (today: the gain cell)
+#   make test   everything CI runs: the flow, planted faults, pytest, the checker
+# Steps write into build/ (one run folder per run) and build/results/.
+
+PYTHON ?= python3.11
+VENV   := .venv
+PY     := $(VENV)/bin/python
+FLOW   := $(PY) -m onrung.flow
+NPROC  := $(shell nproc 2>/dev/null || echo 2)
+FAULTS := mis_size short open spacing no_ring
+
+.PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted \
+        check test clean $(addprefix fault-,$(FAULTS))
+
+all: setup
+	-$(MAKE) -k -j$(NPROC) signoff sims
+	$(FLOW) check --no-faults
+
+# --- install: the project's own Python packages, into its own venv
+setup: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -r requirements.txt
+	touch $@
+
+# --- the flow (each step: python -m onrung.flow <step>)
+flow: signoff sims faults
+signoff: drc lvs guard extract
+sims: sim mc sim-extracted
+faults: $(addprefix fault-,$(FAULTS))
+
+layout: setup
+	$(FLOW) layout
+drc lvs guard extract: layout
+	$(FLOW) $@
+sim mc: setup
+	$(FLOW) $@
+sim-extracted: extract
+	$(FLOW) $@
+$(addprefix fault-,$(FAULTS)): setup
+	$(FLOW) $@
+
+check: setup
+	$(FLOW) check
+
+# --- CI: the whole flow and the faults in parallel, then pytest, then the checker
+test: setup
+	-$(MAKE) -k -j$(NPROC) flow
+	$(PY) -m pytest -q tests; p=$$?; $(FLOW) check; c=$$?; exit $$(( p | c ))
+
+clean:
+	rm -rf build

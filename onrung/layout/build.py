@@ -1,0 +1,147 @@
+"""Run folders and the Magic run that turns GainCellParams into GDS + CDL.
+
+One folder per run: ``build/gain_cell/layout/`` for the real cell and
+``build/faults/<name>/`` for each planted fault.  Everything in a run folder is an
+output; stale .mag files are deleted before Magic starts (Magic re-reads them).
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from onrung import kit
+from onrung.cells.gain_cell import CELL, GainCellParams, cdl_subckt
+from onrung.layout.gain_cell import magic_tcl, plan
+
+REPO = Path(__file__).resolve().parents[2]
+BUILD = REPO / "build"
+
+
+class LayoutError(RuntimeError):
+    """Magic did not produce the layout (tool error, generator check failed)."""
+
+
+@dataclass
+class LayoutRun:
+    gds: Path
+    cdl: Path
+    cell: str
+    run_dir: Path
+    size_um: tuple
+    seconds: float
+    faults: frozenset = field(default_factory=frozenset)
+
+
+def run_dir_for(faults=frozenset(), root: Path | None = None) -> Path:
+    """``build/gain_cell/layout`` or ``build/faults/<sorted fault names>``."""
+    root = Path(root) if root else BUILD
+    faults = frozenset(faults)
+    if not faults:
+        return root / "gain_cell" / "layout"
+    return root / "faults" / "+".join(sorted(faults))
+
+
+def _clean(run_dir: Path) -> None:
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for pat in ("*.mag", "*.gds", "*.ext", "magic.log"):
+        for f in run_dir.glob(pat):
+            f.unlink()
+
+
+def build_gds(p: GainCellParams, run_dir=None, faults=frozenset(), timeout: float = 300) -> LayoutRun:
+    """Draw the cell with Magic in ``run_dir``; return the GDS, the matching CDL and timing.
+
+    The CDL is rendered from the same parameters (``cdl_subckt``); faults change
+    only the layout, never the schematic.
+    """
+    kit.require("magic")
+    faults = frozenset(faults)
+    run_dir = Path(run_dir) if run_dir else run_dir_for(faults)
+    _clean(run_dir)
+    script = run_dir / "draw.tcl"
+    script.write_text(magic_tcl(p, run_dir, faults))
+    cdl = run_dir / f"{CELL}.cdl"
+    cdl.write_text(cdl_subckt(p))
+    t0 = time.monotonic()
+    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
+    try:
+        r = subprocess.run(cmd, cwd=run_dir, env=kit.tool_env(), capture_output=True,
+                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        raise LayoutError(f"magic timed out after {timeout} s in {run_dir}") from e
+    dt = time.monotonic() - t0
+    log = run_dir / "magic.log"
+    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
+    gds = run_dir / f"{CELL}.gds"
+    errs = [ln for ln in (r.stdout + r.stderr).splitlines() if "ONRUNG_ERROR" in ln]
+    if errs:
+        raise LayoutError(f"layout check failed: {errs[0]} (see {log})")
+    if r.returncode != 0 or "ONRUNG_DONE" not in r.stdout or not gds.is_file():
+        tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
+        raise LayoutError(f"magic exit {r.returncode}, no finished GDS in {run_dir}:\n{tail}")
+    return LayoutRun(gds=gds, cdl=cdl, cell=CELL, run_dir=run_dir,
+                     size_um=plan(p, faults).size, seconds=dt, faults=faults)
+
+
+def clear(run_dir: Path) -> None:
+    """Remove a run folder (only under build/)."""
+    run_dir = Path(run_dir).resolve()
+    if BUILD.resolve() not in run_dir.parents:
+        raise ValueError(f"refusing to remove {run_dir}: not under {BUILD}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+
+
+@dataclass
+class SignoffRun:
+    layout: LayoutRun
+    drc: object = None        # onrung.signoff.drc.DrcResult
+    lvs: object = None        # onrung.signoff.lvs.LvsResult
+    guard: object = None      # onrung.signoff.guard_ring.GuardResult
+    seconds: dict = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return ((self.drc is None or self.drc.clean) and (self.lvs is None or self.lvs.match)
+                and (self.guard is None or self.guard.ok))
+
+    def summary(self) -> str:
+        w, h = self.layout.size_um
+        lines = [f"{self.layout.cell} {w:.2f} x {h:.2f} um, faults={sorted(self.layout.faults)}",
+                 f"  layout: {self.layout.gds} ({self.seconds['layout']:.2f} s)"]
+        for name in ("drc", "lvs", "guard"):
+            r = getattr(self, name)
+            if r is not None:
+                lines.append(f"  {name}: {r.summary()}")
+        return "\n".join(lines)
+
+
+def signoff(p: GainCellParams, faults=frozenset(), run_dir=None,
+            steps=("drc", "lvs", "guard")) -> SignoffRun:
+    """Layout, then the chosen checks, each in a sub-folder of the run folder; timed."""
+    from onrung.signoff.drc import run_drc
+    from onrung.signoff.guard_ring import check_guard_ring
+    from onrung.signoff.lvs import run_lvs
+
+    lay = build_gds(p, run_dir, faults)
+    out = SignoffRun(layout=lay, seconds={"layout": lay.seconds})
+    if "drc" in steps:
+        out.drc = run_drc(lay.gds, lay.cell, lay.run_dir / "drc")
+        out.seconds["drc"] = out.drc.seconds
+    if "lvs" in steps:
+        out.lvs = run_lvs(lay.gds, lay.cdl, lay.cell, lay.run_dir / "lvs")
+        out.seconds["lvs"] = out.lvs.seconds
+    if "guard" in steps:
+        out.guard = check_guard_ring(lay.gds, lay.cell)
+        out.seconds["guard"] = out.guard.seconds
+    return out
+
+
+if __name__ == "__main__":      # python3 -m onrung.layout.build [fault ...]
+    import sys
+
+    res = signoff(GainCellParams(), faults=frozenset(sys.argv[1:]))
+    print(res.summary())
+    sys.exit(0 if res.ok else 1)

@@ -1,0 +1,104 @@
+"""DRC with the kit's KLayout deck (run_drc.py), results read from its .lyrdb.
+
+A run counts only when the deck finished: a result database must exist and the
+log must carry the deck's own verdict (a clean line or a "Violated rules" line).
+A missing database, an unexpected exit status (signals, e.g. the segfault seen
+once) or no verdict is a crash: :class:`DrcCrash`, never a pass.
+"""
+from __future__ import annotations
+
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from onrung import kit
+
+
+class DrcCrash(RuntimeError):
+    """The DRC deck did not finish; its result must not be read as clean."""
+
+
+@dataclass
+class DrcResult:
+    count: int
+    per_rule: dict                 # rule name -> number of markers
+    lyrdb: Path
+    log: Path
+    run_dir: Path
+    seconds: float
+    exit_code: int
+    descriptions: dict = field(default_factory=dict)
+
+    @property
+    def clean(self) -> bool:
+        return self.count == 0
+
+    def summary(self) -> str:
+        if self.clean:
+            return f"DRC clean ({self.seconds:.1f} s)"
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.per_rule.items()))
+        return f"DRC {self.count} violations ({rules}) ({self.seconds:.1f} s)"
+
+
+def parse_lyrdb(path: Path) -> tuple[dict, dict]:
+    """(markers per rule, description per rule) from a KLayout report database."""
+    root = ET.parse(path).getroot()
+    desc = {}
+    cats = root.find("categories")
+    if cats is not None:
+        for c in cats.iter("category"):
+            name = (c.findtext("name") or "").strip().strip("'")
+            desc[name] = (c.findtext("description") or "").strip()
+    counts: Counter = Counter()
+    items = root.find("items")
+    if items is not None:
+        for it in items.findall("item"):
+            counts[(it.findtext("category") or "").strip().strip("'")] += 1
+    return dict(counts), desc
+
+
+# the deck's verdict lines (run_drc.py logs one of them at the end of a finished run)
+_CLEAN_MARKS = ("DRC Check Passed", "No DRC violations", "Violations were detected",
+                "Violated rules are")
+
+
+def run_drc(gds, topcell: str, run_dir, timeout: float = 900, extra_args=()) -> DrcResult:
+    """Run the full deck without density (leaf cell) and count the markers per rule."""
+    kdir = kit.require("klayout-python")
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
+        old.unlink()
+    cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}", "--no_density", *extra_args]
+    t0 = time.monotonic()
+    try:
+        r = subprocess.run(cmd, cwd=run_dir, env=kit.tool_env(), capture_output=True, text=True,
+                           timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        raise DrcCrash(f"DRC timed out after {timeout} s ({gds})") from e
+    dt = time.monotonic() - t0
+    log = run_dir / "onrung_drc.out"
+    text = r.stdout + "\n--- stderr ---\n" + r.stderr
+    log.write_text(text)
+    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
+    if r.returncode not in (0, 1):
+        raise DrcCrash(f"DRC exit {r.returncode} (crash?) for {gds}; see {log}")
+    if not dbs:
+        raise DrcCrash(f"DRC wrote no .lyrdb for {gds}; see {log}")
+    if not any(m in text for m in _CLEAN_MARKS):
+        raise DrcCrash(f"DRC log has no verdict line for {gds}; see {log}")
+    per_rule, desc = parse_lyrdb(dbs[0])
+    count = sum(per_rule.values())
+    # cross-check the database against the deck's own verdict
+    verdict_bad = "Violated rules are" in text or "Violations were detected" in text
+    if verdict_bad != (count > 0) or (r.returncode == 1) != (count > 0):
+        raise DrcCrash(f"DRC verdict (exit {r.returncode}) disagrees with {dbs[0]} "
+                       f"({count} markers); see {log}")
+    return DrcResult(count=count, per_rule=per_rule, lyrdb=dbs[0], log=log, run_dir=run_dir,
+                     seconds=dt, exit_code=r.returncode,
+                     descriptions={k: desc.get(k, "") for k in per_rule})

@@ -1,0 +1,92 @@
+"""Batch ngspice: one run folder per run, one thread per run, a pool sized to the cores."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from onrung import kit
+
+#: corners every bench runs in CI: typical and two extremes (MOS corner, temperature)
+CORNERS = {
+    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", temp=27),
+    "ss": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp=85),
+    "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp=-40),
+}
+
+
+class SimError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    """One ngspice run: its folder, deck and what it printed."""
+    run_dir: Path
+    deck: str
+    stdout: str = ""
+
+    def path(self, name: str) -> Path:
+        return self.run_dir / name
+
+
+def workers() -> int:
+    return max(1, int(os.environ.get("ONRUNG_JOBS", os.cpu_count() or 1)))
+
+
+def run_ngspice(deck: str, run_dir: Path, name: str = "bench.cir", timeout: int = 600) -> Run:
+    """Write ``deck`` into ``run_dir`` beside the kit's .spiceinit and run ngspice in batch."""
+    kit.require("ngspice")
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
+    (run_dir / name).write_text(deck)
+    p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=kit.tool_env(),
+                       capture_output=True, text=True, timeout=timeout)
+    out = p.stdout + p.stderr
+    (run_dir / "ngspice.log").write_text(out)
+    bad = [l for l in out.splitlines()
+           if l.lstrip().lower().startswith(("error", "fatal")) or "singular matrix" in l.lower()
+           or "could not find" in l.lower() or "timestep too small" in l.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"ngspice failed in {run_dir} (exit {p.returncode}): "
+                       + "; ".join(bad[:5]))
+    return Run(run_dir, deck, out)
+
+
+def run_many(jobs: list[tuple[str, Path]]) -> list[Run]:
+    """Run (deck, run_dir) pairs in parallel, one ngspice process (one thread) each."""
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
+        return list(ex.map(lambda j: run_ngspice(*j), jobs))
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """Read an ngspice ``wrdata`` file written with wr_singlescale and wr_vecnames.
+
+    A vector named twice in a row is complex (real, imaginary)."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    out: dict[str, np.ndarray] = {names[0]: data[:, 0]}
+    i = 1
+    while i < len(names):
+        if i + 1 < len(names) and names[i + 1] == names[i]:
+            out[names[i]] = data[:, i] + 1j * data[:, i + 1]
+            i += 2
+        else:
+            out[names[i]] = data[:, i]
+            i += 1
+    return out
+
+
+def s_to_y(s: np.ndarray, z0: float = 50.0) -> np.ndarray:
+    """S (..., 2, 2) -> Y (..., 2, 2) for equal reference impedances."""
+    eye = np.eye(s.shape[-1])
+    return (eye - s) @ np.linalg.inv(eye + s) / z0

@@ -1,0 +1,128 @@
+"""The specification table (spec/onrung.yaml): load, validate, judge a value."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+SPEC = Path(__file__).resolve().parent.parent / "spec" / "onrung.yaml"
+KINDS = ("binding", "stretch")
+REQUIRED = ("name", "block", "bench", "figure", "unit", "kind", "brief")
+
+
+class SpecError(ValueError):
+    """The specification table is malformed."""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    block: str
+    bench: str
+    figure: str
+    unit: str
+    kind: str
+    brief: str
+    min: float | None = None
+    max: float | None = None
+    revised: dict | None = None
+    conditions: dict = field(default_factory=dict)
+    derivation: str | None = None
+
+    @property
+    def binding(self) -> bool:
+        return self.kind == "binding"
+
+    def limit_text(self) -> str:
+        parts = []
+        if self.min is not None:
+            parts.append(f">= {self.min:g}")
+        if self.max is not None:
+            parts.append(f"<= {self.max:g}")
+        return (" and ".join(parts) or "printed") + f" {self.unit}"
+
+    def passes(self, value: float) -> bool:
+        if self.min is not None and value < self.min:
+            return False
+        if self.max is not None and value > self.max:
+            return False
+        return True
+
+    def worst(self, values: list[float]) -> float:
+        """The sample furthest toward failing this row."""
+        if self.min is not None and self.max is None:
+            return min(values)
+        if self.max is not None and self.min is None:
+            return max(values)
+        if self.min is not None:   # both: the one with least margin
+            return min(values, key=lambda v: min(v - self.min, self.max - v))
+        return values[0]
+
+
+@dataclass(frozen=True)
+class Spec:
+    rows: tuple[Row, ...]
+    not_yet_met: tuple[str, ...]
+    conditions: dict
+
+    def row(self, name: str) -> Row:
+        for r in self.rows:
+            if r.name == name:
+                return r
+        raise KeyError(name)
+
+    def block_rows(self, block: str) -> list[Row]:
+        return [r for r in self.rows if r.block == block]
+
+
+def _num(v, where):
+    if v is None:
+        return None
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(f"{where}: limit {v!r} is not a number")
+    return float(v)
+
+
+def load(path: Path | str = SPEC) -> Spec:
+    path = Path(path)
+    try:
+        doc = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(f"specification table {path} not found") from None
+    except yaml.YAMLError as e:
+        raise SpecError(f"{path}: not valid YAML: {e}") from None
+    if not isinstance(doc, dict) or not isinstance(doc.get("rows"), list):
+        raise SpecError(f"{path}: needs a top-level 'rows' list")
+    rows, seen = [], set()
+    for i, r in enumerate(doc["rows"]):
+        where = f"{path.name} row {i} ({r.get('name', '?') if isinstance(r, dict) else '?'})"
+        if not isinstance(r, dict):
+            raise SpecError(f"{where}: a row must be a mapping")
+        missing = [k for k in REQUIRED if k not in r]
+        if missing:
+            raise SpecError(f"{where}: missing field(s) {', '.join(missing)}")
+        unknown = set(r) - set(Row.__dataclass_fields__)
+        if unknown:
+            raise SpecError(f"{where}: unknown field(s) {', '.join(sorted(unknown))}")
+        if r["kind"] not in KINDS:
+            raise SpecError(f"{where}: kind must be binding or stretch, not {r['kind']!r}")
+        if r["name"] in seen:
+            raise SpecError(f"{where}: duplicate row name")
+        seen.add(r["name"])
+        lo, hi = _num(r.get("min"), where), _num(r.get("max"), where)
+        if r["kind"] == "binding" and lo is None and hi is None:
+            raise SpecError(f"{where}: a binding row needs min or max")
+        if lo is not None and hi is not None and lo > hi:
+            raise SpecError(f"{where}: min {lo} > max {hi}")
+        rev = r.get("revised")
+        if rev is not None and (not isinstance(rev, dict) or not rev.get("reason")):
+            raise SpecError(f"{where}: 'revised' needs a figure and a written reason")
+        rows.append(Row(**{**r, "min": lo, "max": hi, "conditions": r.get("conditions") or {}}))
+    nym = tuple(doc.get("not_yet_met") or ())
+    for n in nym:
+        if n not in seen:
+            raise SpecError(f"not_yet_met names {n!r}, which is no row")
+        if not next(r for r in rows if r.name == n).binding:
+            raise SpecError(f"not_yet_met names {n!r}, a stretch row (the list holds binding rows)")
+    return Spec(tuple(rows), nym, doc.get("conditions") or {})

@@ -1,0 +1,2 @@
+rows:
+  - {name: a.x, block: a, bench: b, figure: x, unit: mS, kind: binding, brief: "x"}

@@ -1,0 +1,114 @@
+"""Gain-cell layout and sign-off: clean on the real cell, and every planted fault caught.
+
+Kit-dependent tests end as skipped with a message starting "nokit:" when
+$PDK_ROOT/ihp-sg13g2 (or magic / $PYTHON_EXE) is missing; there are no other skips.
+Run folders: build/gain_cell/layout/ and build/faults/<fault>/.
+"""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from onrung import kit
+from onrung.cells.gain_cell import CELL, GainCellParams
+from onrung.layout.gain_cell import FAULTS, magic_tcl, plan
+
+P = GainCellParams()
+
+
+def _need_kit():
+    if not kit.have_kit():
+        pytest.skip(f"nokit: {kit.kit_dir()} not found")
+    try:
+        kit.require("magic", "klayout-python")
+    except kit.NoKit as e:
+        pytest.skip(str(e) if str(e).startswith("nokit") else f"nokit: {e}")
+
+
+# ---------------------------------------------------------------- no kit needed
+def test_script_is_pure_and_uses_generator_safely(tmp_path):
+    a = magic_tcl(P, tmp_path)
+    assert a == magic_tcl(P, tmp_path)
+    gens = re.findall(r"gencell_makecell sg13g2::sg13_lv_nmos ([^\]]*)\]", a)
+    assert len(gens) == 2
+    for g in gens:
+        assert "doports 0" in g and "guard 0" in g and f"nf {P.ng}" in g
+    # w is per finger: one generator call per device
+    assert sorted(re.search(r"\bw (\S+)", g).group(1) for g in gens) == \
+        sorted(str(P.w_finger(d)) for d in ("cs", "cg"))
+    assert a.count("onrung_place $g_cs") == P.n_inst
+    assert a.count("onrung_place $g_cg") == P.n_inst
+    assert a.index("writeall force") < a.index("gds write")
+    for pin in ("in", "out", "vcas", "src", "sub"):
+        assert f"label {pin} c " in a
+
+
+def test_faults_change_only_the_script_and_unknown_fault_is_refused(tmp_path):
+    base = magic_tcl(P, tmp_path)
+    for f in FAULTS:
+        assert magic_tcl(P, tmp_path, frozenset({f})) != base, f
+    assert "label sub" not in magic_tcl(P, tmp_path, {"no_ring"})
+    with pytest.raises(ValueError):
+        magic_tcl(P, tmp_path, {"melted"})
+
+
+def test_plan_size_and_small_fingers_refused():
+    w, h = plan(P).size
+    assert 10 < w < 40 and 10 < h < 40
+    with pytest.raises(ValueError):
+        plan(GainCellParams(w_cs=12.0, w_cg=12.0))     # 0.5 um fingers
+
+
+# ---------------------------------------------------------------- kit needed
+# The default cell's DRC / LVS / guard ring and the four planted faults the brief
+# names (spacing, short, open, no_ring) are steps of the flow (onrung/flow.py,
+# `make signoff faults`), whose results the checker prints.  Here: the extra
+# guard-ring faults and a second parameter set, each in its own tmp run folder.
+OTHER = GainCellParams(w_cs=48.0, w_cg=36.0, n_inst=4, ng=3, l=0.2)
+
+
+@pytest.fixture(scope="module")
+def build(tmp_path_factory):
+    _need_kit()
+    from onrung.layout.build import build_gds
+
+    def get(p=P, faults=frozenset()):
+        d = tmp_path_factory.mktemp("layout")
+        return build_gds(p, d, faults=frozenset(faults))
+    return get
+
+
+def test_other_size_is_clean(build):
+    from onrung.signoff.drc import run_drc
+    from onrung.signoff.guard_ring import check_guard_ring
+    from onrung.signoff.lvs import run_lvs
+    c = build(OTHER)
+    assert c.cdl.read_text().count(" sg13_lv_nmos ") == 2 * OTHER.n_inst
+    d = run_drc(c.gds, CELL, c.run_dir / "drc")
+    assert d.count == 0, d.summary()
+    v = run_lvs(c.gds, c.cdl, CELL, c.run_dir / "lvs")
+    assert v.match, v.summary()
+    g = check_guard_ring(c.gds, CELL)
+    assert g.ok and g.stats["gates"] == 2 * OTHER.n_inst * OTHER.ng, g.summary()
+
+
+def test_lvs_sees_a_wrong_schematic_width(build):
+    """The CDL says 21 um where 20 um is drawn: a parameter mismatch must not pass."""
+    from onrung.cells.gain_cell import cdl_subckt
+    from onrung.signoff.lvs import run_lvs
+    c = build()
+    bad = c.run_dir / "wrong_w.cdl"
+    bad.write_text(cdl_subckt(P.with_(w_cs=P.w_cs * 21 / 20)))
+    r = run_lvs(c.gds, bad, CELL, c.run_dir / "lvs_wrong_w")
+    assert not r.match, r.summary()
+
+
+@pytest.mark.parametrize("fault", ["ring_gap", "ring_bare"])
+def test_fault_caught_by_guard_check(build, fault):
+    from onrung.signoff.guard_ring import check_guard_ring
+    c = build(faults={fault})
+    r = check_guard_ring(c.gds, CELL)
+    assert not r.ok, f"{fault}: {r.summary()}"
+    if fault == "ring_bare":
+        assert any("Cont" in x for x in r.reasons) and any("Metal1" in x for x in r.reasons)

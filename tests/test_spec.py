@@ -1,0 +1,52 @@
+"""The specification table: well formed, cell rows agree with the hand analysis,
+malformed tables give a clear error."""
+from pathlib import Path
+
+import pytest
+
+from onrung import sizing, spec
+
+CASES = Path(__file__).parent / "cases" / "spec"
+
+
+def test_table_loads():
+    s = spec.load()
+    names = {r.name for r in s.rows}
+    for n in ("amplifier.s21_avg", "amplifier.s11", "amplifier.s22", "amplifier.p1db",
+              "amplifier.pdc", "amplifier.enable_settle"):
+        assert s.row(n).binding
+    assert s.row("amplifier.pae").kind == "stretch"
+    assert s.row("amplifier.flatness").kind == "stretch"
+    assert {"gain_cell.gm", "gain_cell.id_max", "gain_cell.cin", "gain_cell.cout"} <= names
+
+
+def test_brief_figures_unchanged():
+    """Before the first milestone the amplifier rows are the brief's figures."""
+    s = spec.load()
+    brief = {"amplifier.s21_avg": ("min", 6.0), "amplifier.s11": ("max", -9.5),
+             "amplifier.s22": ("max", -8.5), "amplifier.p1db": ("min", 3.6),
+             "amplifier.pdc": ("max", 81.0), "amplifier.enable_settle": ("max", 100.0)}
+    for n, (side, v) in brief.items():
+        assert getattr(s.row(n), side) == v
+        assert s.row(n).revised is None
+
+
+@pytest.mark.parametrize("row,key,side", [
+    ("gain_cell.gm", "gm", "min"), ("gain_cell.id_max", "id_max", "max"),
+    ("gain_cell.id_min", "id_min", "min"), ("gain_cell.cin", "cin", "max"),
+    ("gain_cell.cout", "cout", "max")])
+def test_cell_rows_follow_hand_analysis(row, key, side):
+    lim = getattr(spec.load().row(row), side)
+    d = sizing.derived_limits()[key]
+    assert abs(lim - d) <= 0.01 * d
+    assert (lim >= d) if side == "min" else (lim <= d + 1e-9)
+
+
+@pytest.mark.parametrize("case,msg", [
+    ("no_limit", "needs min or max"), ("bad_kind", "binding or stretch"),
+    ("text_limit", "not a number"), ("unknown_nym", "which is no row"),
+    ("revised_no_reason", "written reason"), ("not_yaml", "not valid YAML"),
+    ("missing_file", "not found")])
+def test_malformed_spec_is_a_clear_error(case, msg):
+    with pytest.raises(spec.SpecError, match=msg):
+        spec.load(CASES / f"{case}.yaml")
