@@ -4,7 +4,9 @@
 # Steps write into build/ (one run folder per run) and build/results/.
 
 PYTHON ?= python3.11
-VENV   := .venv
+# the venv lives outside the work tree (one per clone, keyed by its path), so that
+# repository-wide checks see only the project's own files, not installed packages
+VENV   ?= $(HOME)/.cache/onrung/venv-$(shell printf '%s' "$(CURDIR)" | sha1sum | cut -c1-12)
 PY     := $(VENV)/bin/python
 FLOW   := $(PY) -m onrung.flow
 NPROC  := $(shell nproc 2>/dev/null || echo 2)

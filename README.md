@@ -11,7 +11,7 @@ rows of the table stay on the `not yet met` list until the amplifier exists.
 ## Set-up on a fresh machine: two commands
 
 ```sh
-make        # installs the Python packages (.venv), builds and signs off the default design
+make        # installs the Python packages (venv), builds and signs off the default design
 make test   # what CI runs (.ci/run): flow + planted faults + pytest + the checker
 ```
 
@@ -54,7 +54,8 @@ no broken file is committed.
 
 ## Notes
 
-- Python packages come from `requirements.txt` into `.venv` (Python 3.11); all
-  are served by PyPI as named.
+- Python packages come from `requirements.txt` into a venv that `make setup` makes
+  outside the work tree, under `~/.cache/onrung/` (Python 3.11); all are served by
+  PyPI as named.
 - Extraction: see `docs/extraction.md` for what is extracted and how the
   extracted netlist is re-simulated.
