@@ -4,15 +4,20 @@
 # Steps write into build/ (one run folder per run) and build/results/.
 
 PYTHON ?= python3.11
+# a usable HOME even when none is given (Magic segfaults in batch with HOME unset;
+# the venv lives under it); onrung.kit.tool_env() makes the same choice
+ifeq ($(strip $(HOME)),)
+export HOME := /tmp/onrung-home-$(shell id -u)
+endif
 # the venv lives outside the work tree (one per clone, keyed by its path), so that
 # repository-wide checks see only the project's own files, not installed packages
 VENV   ?= $(HOME)/.cache/onrung/venv-$(shell printf '%s' "$(CURDIR)" | sha1sum | cut -c1-12)
 PY     := $(VENV)/bin/python
 FLOW   := $(PY) -m onrung.flow
 NPROC  := $(shell nproc 2>/dev/null || echo 2)
-FAULTS := mis_size short open spacing no_ring
+FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng
 
-.PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted \
+.PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection \
         check test clean $(addprefix fault-,$(FAULTS))
 
 all: setup
@@ -29,15 +34,15 @@ $(VENV)/.installed: requirements.txt
 
 # --- the flow (each step: python -m onrung.flow <step>)
 flow: signoff sims faults
-signoff: drc lvs guard extract
-sims: sim mc sim-extracted
+signoff: drc lvs guard extract spiral
+sims: sim mc sim-extracted spiral-model tsection
 faults: $(addprefix fault-,$(FAULTS))
 
 layout: setup
 	$(FLOW) layout
 drc lvs guard extract: layout
 	$(FLOW) $@
-sim mc: setup
+sim mc spiral spiral-model tsection: setup
 	$(FLOW) $@
 sim-extracted: extract
 	$(FLOW) $@

@@ -13,65 +13,122 @@ import argparse
 import sys
 from pathlib import Path
 
+
 from onrung import kit, results, spec as spec_mod
-from onrung.sim import CORNERS
+from onrung.gates import finite as _finite
 
-#: the runs each block's rows must be measured in before they count as met
-REQUIRED_RUNS = {
-    "gain_cell": [(v, c) for v in ("schematic", "extracted") for c in CORNERS] + [("schematic", "mc_tt")],
-    "amplifier": [("schematic", c) for c in CORNERS],
-}
+#: sign-off steps of the gain cell that must have run (and passed) for the check to pass
+GAIN_CELL_SIGNOFF = [f"gain_cell {s}" for s in ("layout", "drc", "lvs", "guard ring", "extraction")]
+FAULT_SIGNOFF = [f"gain_cell fault {f} caught" for f in (
+    "mis_size", "short", "open", "spacing", "no_ring", "pin_swap", "cdl_pin_swap", "cdl_ng")]
 
 
-#: sign-off steps that must have run (and passed) for the check to pass
-REQUIRED_SIGNOFF = [f"gain_cell {s}" for s in (
-    "layout", "drc", "lvs", "guard ring", "extraction",
-    "fault mis_size caught", "fault short caught", "fault open caught",
-    "fault spacing caught", "fault no_ring caught")]
+def required_signoff(faults: bool = True) -> list[str]:
+    """Every sign-off step the check needs: the gain cell's, its planted faults, and the
+    spiral family's (one per geometry of the sweep, one per model comparison)."""
+    req = GAIN_CELL_SIGNOFF + (FAULT_SIGNOFF if faults else [])
+    try:
+        from onrung.cells.spiral import report, signoff as ss
+        req += ["spiral sweep finished", "spiral model finished"]
+        req += [f"spiral signoff {p.cell_name}" for p in ss.SWEEP]
+        req += [f"spiral model {n}" for n in report.COMPARISONS]
+    except ImportError:      # pragma: no cover - the spiral package is part of the project
+        pass
+    return req
+
+
+REQUIRED_SIGNOFF = GAIN_CELL_SIGNOFF + FAULT_SIGNOFF
+
 
 
 def _value(row, rec):
-    """(value, note) of one record for one row; MC records give the worst sample."""
+    """(value, note) of one record for one row.  MC records give the worst sample; a
+    sample without the figure, or with NaN/inf, is the worst of all (named by seed)."""
     f = rec["figures"]
     if isinstance(f, list):
-        vals = [s[row.figure] for s in f if row.figure in s]
-        if not vals:
-            return None, ""
+        if not f:
+            return None, "no samples"
+        vals = [s.get(row.figure) for s in f]
         w = row.worst(vals)
-        seed = next(s.get("seed") for s in f if s.get(row.figure) == w)
+        seed = next(s.get("seed") for s, v in zip(f, vals) if v is w or v == w)
+        if not _finite(w):
+            return w, f"sample seed {seed}: {'missing' if w is None else w}"
         return w, f"worst of {len(vals)}, seed {seed}"
-    return f.get(row.figure), ""
+    v = f.get(row.figure) if isinstance(f, dict) else None
+    return v, ("" if v is not None else "figure missing")
+
+
+def expected_conditions(spec: spec_mod.Spec, row, corner: str) -> dict:
+    """What a run for ``row`` at ``corner`` must have been measured at (from the table)."""
+    bc = spec.block_conditions(row.block)
+    base = corner[3:] if corner.startswith("mc_") else corner
+    exp = {"corner": spec.corners().get(base)}
+    for k in ("vdd_V", "vcas_V", "z0_ohm"):
+        if k in bc:
+            exp[k] = bc[k]
+    if "f_GHz" in row.conditions and not isinstance(row.conditions["f_GHz"], list):
+        exp[f"f_{row.figure}_GHz"] = row.conditions["f_GHz"]
+    return exp
+
+
+def conditions_differ(spec: spec_mod.Spec, row, rec) -> list[str]:
+    """Where a result's recorded conditions differ from the table's (empty: they agree)."""
+    got = rec.get("conditions")
+    if not isinstance(got, dict):
+        return ["no conditions recorded with the result"]
+    out = []
+    for k, v in expected_conditions(spec, row, rec["corner"]).items():
+        g = got.get(k)
+        if isinstance(v, (int, float)) and _finite(g):
+            if abs(g - v) > 1e-9 * max(1.0, abs(v)):
+                out.append(f"{k} {g} (table {v})")
+        elif g != v:
+            out.append(f"{k} {g} (table {v})")
+    return out
 
 
 def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = None, out=sys.stdout,
-          required_signoff=tuple(REQUIRED_SIGNOFF), nokit: bool = False):
+          required_signoff=None, nokit: bool = False):
     """Print the table; return the names of what fails CI.
 
     ``nokit``: the kit is missing, so nothing kit-bound was measured; such rows and
     steps are printed as ``nokit`` and do not fail (the machine proves nothing)."""
+    if required_signoff is None:
+        required_signoff = REQUIRED_SIGNOFF
     lines, unmet, fails = [], [], []
     hdr = f"{'row':26s} {'view':10s} {'corner':7s} {'value':>10s} {'limit':>18s}  result"
     print(hdr, file=out)
     print("-" * len(hdr), file=out)
     for row in spec.rows:
-        ok_all, missing = True, []
-        for view, corner in REQUIRED_RUNS.get(row.block, []):
+        runs = spec.required_runs(row.block)
+        ok_all, missing = bool(runs), []
+        for view, corner in runs:
             rec = next((r for r in recs if r["block"] == row.block and r["view"] == view
                         and r["corner"] == corner), None)
-            val, note = _value(row, rec) if rec else (None, "")
-            if val is None:
+            if rec is None:
                 missing.append(f"{view}/{corner}")
                 ok_all = False
                 continue
-            if row.min is None and row.max is None:
-                verdict = "printed"
+            val, note = _value(row, rec)
+            bad_cond = conditions_differ(spec, row, rec)
+            if bad_cond:
+                ok = False
+                note = "measured at other conditions: " + "; ".join(bad_cond)
+            elif row.min is None and row.max is None:
+                ok = _finite(val)
             else:
                 ok = row.passes(val)
-                ok_all &= ok
-                verdict = ("pass" if ok else "FAIL") + ("" if row.binding else " (stretch)")
-            print(f"{row.name:26s} {view:10s} {corner:7s} {val:10.3f} {row.limit_text():>18s}  "
+            ok_all &= ok
+            verdict = ("printed" if row.min is None and row.max is None and ok else
+                       ("pass" if ok else "FAIL") + ("" if row.binding else " (stretch)"))
+            shown = f"{val:10.3f}" if _finite(val) else f"{str(val):>10s}"
+            print(f"{row.name:26s} {view:10s} {corner:7s} {shown} {row.limit_text():>18s}  "
                   f"{verdict}{'  ' + note if note else ''}", file=out)
-        if missing and len(missing) == len(REQUIRED_RUNS.get(row.block, [])):
+        if not runs:
+            print(f"{row.name:26s} {'-':10s} {'-':7s} {'-':>10s} {row.limit_text():>18s}  "
+                  f"not evaluated (no runs defined for block {row.block}){'' if row.binding else ' (stretch)'}",
+                  file=out)
+        elif missing and len(missing) == len(runs):
             print(f"{row.name:26s} {'-':10s} {'-':7s} {'-':>10s} {row.limit_text():>18s}  "
                   f"not measured{'' if row.binding else ' (stretch)'}", file=out)
         elif missing:
@@ -79,7 +136,8 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
         if row.binding and nokit and missing:
             unmet.append((row, "not measured (nokit)"))
         elif row.binding and not ok_all:
-            why = "not measured" if len(missing) == len(REQUIRED_RUNS.get(row.block, [])) else "not met"
+            why = ("not evaluated" if not runs else
+                   "not measured" if len(missing) == len(runs) else "not met")
             unmet.append((row, why))
     print(file=out)
     bad_signoff = []
@@ -109,6 +167,26 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
     return fails + bad_signoff
 
 
+def print_studies(studies: list[dict], out=sys.stdout) -> None:
+    """Figures printed beside the table, gating nothing (docs say why each exists)."""
+    for s in studies:
+        if s["view"] == "pre_layout":
+            print("\npre_layout study (extracted gain cell, tt; docs/extraction.md; not gated)", file=out)
+            for k, v in s["figures"].items():
+                print(f"  {k:40s} Cin {v['cin']:7.1f} fF  Cout {v['cout']:6.1f} fF  gm {v['gm']:5.1f} mS",
+                      file=out)
+        elif s["view"] == "spiral" and s["corner"] == "model":
+            print("\nspiral model (docs/spiral_model.md; L, R, Q at 2/5/10 GHz with LB grounded)",
+                  file=out)
+            for r in s["figures"]:
+                q = "/".join(f"{x:.1f}" for x in r["Q"])
+                print(f"  {r['cell']:34s} L {r['L_dc_pH']:7.1f} pH (numerical {r.get('L_num_pH', 0):7.1f})"
+                      f"  R(5G) {r['R_ohm'][1]:6.3f} ohm  Q {q:15s} SRF {r['srf_GHz']:6.1f} GHz", file=out)
+        elif s["view"] == "tsection":
+            print("\nT-section trend (docs/tsection_trend.md; not gated)", file=out)
+            print("  " + s["figures"]["verdict"], file=out)
+
+
 def signoff_records(root: Path) -> list[dict]:
     recs = [r for r in results.read_all(root) if r["block"] == "signoff"]
     return [r["figures"] for r in recs]
@@ -127,12 +205,17 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 2
     recs = [r for r in results.read_all(a.results) if r["block"] != "signoff"]
-    required = [s for s in REQUIRED_SIGNOFF if not (a.no_faults and " fault " in s)]
+    required = required_signoff(faults=not a.no_faults)
     nokit = not kit.have_kit()
+    if nokit and kit.kit_required():
+        print(f"error: {kit.kit_dir()} is missing or not a usable kit, and ONRUNG_REQUIRE_KIT=1 "
+              "says the kit is expected on this machine", file=sys.stderr)
+        return 1
     if nokit:
         print(f"nokit: {kit.kit_dir()} not found: no sign-off step or bench ran; "
               "this run checks the table only\n")
     fails = check(spec, recs, signoff_records(a.results), required_signoff=required, nokit=nokit)
+    print_studies([r for r in recs if r["block"] == "study"])
     if fails:
         print(f"\nCHECK FAILED: {', '.join(fails)}")
         return 1

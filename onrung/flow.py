@@ -1,20 +1,24 @@
-"""The flow for the default design (today: the gain cell), one step per command.
+"""The flow for the default design (today: the gain cell and the spiral family), one step per command.
 
     python -m onrung.flow <step>
 
 Steps (the Makefile chains them; each writes its result under build/results/):
-  layout         Magic draws the cell -> GDS (build/gain_cell/layout/)
+  layout         Magic draws the gain cell -> GDS (build/gain_cell/layout/)
   drc            kit KLayout DRC, full deck without density
-  lvs            kit KLayout LVS (deep) against the generated CDL
+  lvs            kit KLayout LVS (deep) against the generated CDL; verdict from the lvsdb
   guard          the project's guard-ring check
-  extract        Magic C extraction (+ extresist pin resistance) -> extracted netlist
-  sim            schematic bench at tt/ss/ff
-  mc             schematic mismatch Monte Carlo (10 samples, seeds 1..10)
-  sim-extracted  extracted netlist, same bench, same corners
-  fault-<name>   one planted fault: mis_size, short, open, spacing, no_ring
+  extract        Magic C extraction (+ extresist pin resistance) -> extracted netlists
+  sim            schematic bench at the spec table's corners
+  mc             schematic mismatch Monte Carlo (samples and seed from the spec table)
+  sim-extracted  extracted netlist, same bench, same corners (+ the pre_layout comparison)
+  spiral         the spiral sweep: layout, DRC and LVS of every geometry
+  spiral-model   the spiral model: figures, and its independent comparisons
+  tsection       the T-section trend study (printed, gates nothing)
+  fault-<name>   one planted fault (FAULTS below)
   check          the checker's table (exit 1 on a miss)
 
-Every step is timed; the seconds go with its result.
+Every step is timed; the seconds go with its result.  Where the kit is expected
+(ONRUNG_REQUIRE_KIT=1) a missing kit fails the step instead of saying `nokit`.
 """
 from __future__ import annotations
 
@@ -32,18 +36,17 @@ P = gc.GainCellParams()
 LAYOUT_DIR = BUILD / "gain_cell" / "layout"
 PEX_DIR = BUILD / "gain_cell" / "pex"
 SIM_DIR = BUILD / "gain_cell" / "sim"
-MC_SAMPLES, MC_SEED = 10, 1
 #: pins whose extracted metal resistance is added to the re-simulated netlist;
 #: in/vcas are left out: their extracted path is mostly gate poly, which the
 #: kit's rfmode=1 model already charges (it would count twice)
 SERIES_R_PINS = ("out", "src")
 
 
-def _signoff(step: str, ok: bool, detail: str, seconds: float, **extra):
-    results.write("signoff", "gain_cell", step.replace(" ", "_"),
-                  {"step": f"gain_cell {step}", "result": "pass" if ok else "FAIL",
+def _signoff(step: str, ok: bool, detail: str, seconds: float, block: str = "gain_cell", **extra):
+    results.write("signoff", block, step.replace(" ", "_"),
+                  {"step": f"{block} {step}", "result": "pass" if ok else "FAIL",
                    "detail": detail, "seconds": round(seconds, 2), **extra})
-    print(f"{step}: {'pass' if ok else 'FAIL'} {detail} ({seconds:.1f} s)")
+    print(f"{block} {step}: {'pass' if ok else 'FAIL'} {detail} ({seconds:.1f} s)")
     return ok
 
 
@@ -55,7 +58,7 @@ def _layout():
 
 
 def layout():
-    from onrung.layout.build import build_gds
+    from onrung.cells.gain_cell.build import build_gds
     lay = build_gds(P, LAYOUT_DIR)
     w, h = lay.size_um
     return _signoff("layout", True, f"{w:.2f} x {h:.2f} um, GDS written", lay.seconds)
@@ -65,13 +68,15 @@ def drc():
     from onrung.signoff.drc import run_drc
     r = run_drc(_layout(), gc.CELL, LAYOUT_DIR / "drc")
     return _signoff("drc", r.clean, f"{r.count} violations" + (
-        "" if r.clean else f" {r.per_rule}"), r.seconds)
+        "" if r.clean else f" {r.per_rule}") + (f" (attempts {r.attempts})" if r.attempts > 1 else ""),
+        r.seconds)
 
 
 def lvs():
     from onrung.signoff.lvs import run_lvs
     r = run_lvs(_layout(), LAYOUT_DIR / f"{gc.CELL}.cdl", gc.CELL, LAYOUT_DIR / "lvs")
-    return _signoff("lvs", r.match, f"match {r.counts}" if r.match else
+    fingers = {d["schematic"]: d.get("layout_parts") for d in r.devices}
+    return _signoff("lvs", r.match, f"match {r.counts}, layout fingers {fingers}" if r.match else
                     "MISMATCH: " + "; ".join(r.reasons[:4]), r.seconds)
 
 
@@ -82,6 +87,7 @@ def guard():
 
 
 def extract():
+    from onrung.gates import gate
     from onrung.signoff.extract import extract as pex, resistance_report
     _layout()
     t0 = time.monotonic()
@@ -92,7 +98,8 @@ def extract():
     # the drawn instances, as extracted, must be the schematic's (LVS compares merged devices only)
     want = sorted([(P.w_inst("cs"), P.ng)] * P.n_inst + [(P.w_inst("cg"), P.ng)] * P.n_inst)
     got = [tuple(x) for x in r.summary["device_sizes"]]
-    if got != want:
+    diff = sum(abs(got.count(x) - want.count(x)) for x in set(got) | set(want))
+    if not gate("extract.instance_diff").passes(diff):
         return _signoff("extraction", False, f"drawn instances (w um, ng) {got} != schematic {want}",
                         time.monotonic() - t0)
     return _signoff("extraction", True,
@@ -102,13 +109,15 @@ def extract():
 
 
 def _bench_runs(view: str, netlist: str):
-    from onrung.benches import gain_cell as bench
+    from onrung.cells.gain_cell import bench
     t0 = time.monotonic()
-    figs = bench.run_corners(P, netlist, SIM_DIR, view=view)
+    cond = bench.Conditions.from_spec()
+    figs = bench.run_corners(P, netlist, SIM_DIR, view=view, cond=cond)
     dt = time.monotonic() - t0
     for corner, f in figs.items():
-        results.write("gain_cell", view, corner, f, seconds=round(dt, 2))
-        print(f"{view:10s} {corner}: " + ", ".join(f"{k} {v:.2f}" for k, v in f.items()))
+        results.write("gain_cell", view, corner, f, seconds=round(dt, 2),
+                      conditions=cond.record(corner, P))
+        print(f"{view:10s} {corner:7s}: " + ", ".join(f"{k} {v:.2f}" for k, v in f.items()))
     print(f"({dt:.1f} s)")
     return True
 
@@ -118,18 +127,38 @@ def sim():
 
 
 def sim_extracted():
+    from onrung.cells.gain_cell import bench
+    from onrung.signoff.extract import VARIANTS
     net = PEX_DIR / "c" / f"{gc.CELL}_pex.spice"
     if not net.is_file():
         raise SystemExit(f"error: {net} missing: run `make extract` first")
-    return _bench_runs("extracted", net.read_text())
+    ok = _bench_runs("extracted", net.read_text())
+    # pre_layout comparison (docs/extraction.md): the other extracted views at tt, printed
+    cond = bench.Conditions.from_spec()
+    rows = {}
+    for suffix in VARIANTS:
+        text = (PEX_DIR / "c" / f"{gc.CELL}_pex{suffix}.spice").read_text()
+        rows[suffix or "chosen"] = bench.run_corners(P, text, SIM_DIR / "variants" / (suffix or "chosen"),
+                                                     view="extracted", corners=("tt",), cond=cond)["tt"]
+    names = {"chosen": "merged, pre_layout=1 (signed off)", "_pl0": "merged, pre_layout=0",
+             "_fingers": "one device per finger, pre_layout=1"}
+    rec = {names[k]: {f: round(v[f], 2) for f in ("cin", "cout", "gm", "id")} for k, v in rows.items()}
+    results.write("study", "pre_layout", "tt", rec, conditions=cond.record("tt", P))
+    for k, v in rec.items():
+        print(f"pre_layout study tt  {k:38s} Cin {v['cin']:.1f} fF  Cout {v['cout']:.1f} fF  "
+              f"gm {v['gm']:.1f} mS")
+    return ok
 
 
 def mc():
-    from onrung.benches import gain_cell as bench
+    from onrung.cells.gain_cell import bench
     t0 = time.monotonic()
-    samples = bench.run_mc(P, gc.spice_subckt(P), SIM_DIR, n=MC_SAMPLES, seed0=MC_SEED)
+    cond = bench.Conditions.from_spec()
+    samples = bench.run_mc(P, gc.spice_subckt(P), SIM_DIR, cond=cond)
     dt = time.monotonic() - t0
-    results.write("gain_cell", "schematic", "mc_tt", samples, seconds=round(dt, 2))
+    corner = f"mc_{cond.mc['corner']}"
+    results.write("gain_cell", cond.mc["view"], corner, samples, seconds=round(dt, 2),
+                  conditions=cond.record(corner, P), mc=cond.mc)
     for k in ("id", "gm", "cin", "cout"):
         v = [s[k] for s in samples]
         mean = sum(v) / len(v)
@@ -139,31 +168,86 @@ def mc():
     return True
 
 
+def spiral():
+    """Every geometry of the sweep: layout, DRC, LVS (and our parameter compare)."""
+    from onrung.cells.spiral import signoff as ss
+    t0 = time.monotonic()
+    recs = ss.sweep(BUILD / "spiral")
+    for r in recs:
+        e = r.extracted or {}
+        detail = (f"outer {r.params['outer']:.1f} um; DRC {r.drc_count} violations"
+                  + ("" if r.drc_clean else f" {r.drc_per_rule}")
+                  + f"; LVS {'match' if r.lvs_match else 'MISMATCH ' + '; '.join(r.lvs_reasons[:3])}"
+                  + f"; extracted w {e.get('w')} s {e.get('s')} d {e.get('d')} nr {e.get('nr_r')}"
+                  + ("" if r.exact else f" ({'; '.join(r.exact_reasons[:2])})")
+                  + (f"; ERROR {r.error}" if r.error else ""))
+        _signoff(f"signoff {r.cell_name}", r.ok, detail, r.seconds, block="spiral")
+    print(ss.table(recs))
+    results.write("study", "spiral", "signoff", [r.as_dict() for r in recs],
+                  seconds=round(time.monotonic() - t0, 2))
+    return all(r.ok for r in recs)
+
+
+def spiral_model():
+    """The model's figures per geometry and its three independent comparisons."""
+    from onrung.cells.spiral import report
+    t0 = time.monotonic()
+    rep = report.model_checks(BUILD / "spiral" / "model")
+    dt = time.monotonic() - t0
+    for name, c in rep["comparisons"].items():
+        _signoff(f"model {name}", c["pass"], c["detail"], dt, block="spiral")
+    results.write("study", "spiral", "model", rep["figures"], seconds=round(dt, 2),
+                  kit_default=rep["kit_default"])
+    print(report.table(rep["figures"]))
+    return all(c["pass"] for c in rep["comparisons"].values())
+
+
+def tsection():
+    """Issue 5 B8: the T-section trend study (printed, gates nothing)."""
+    from onrung.studies import tsection_trend as ts
+    t0 = time.monotonic()
+    summ = ts.study()
+    print(ts.report(summ))
+    results.write("study", "tsection", "trend", {"verdict": ts.verdict(summ)},
+                  seconds=round(time.monotonic() - t0, 2))
+    return True
+
+
 # ------------------------------------------------------------------ planted faults
 def _fault(name: str):
     """Each planted fault must be caught by the check it targets."""
-    from onrung.layout.build import build_gds
+    from onrung.cells.gain_cell.build import build_gds
     t0 = time.monotonic()
     run = BUILD / "faults" / name
     if name == "mis_size":
         from onrung import spec
-        from onrung.benches import gain_cell as bench
+        from onrung.cells.gain_cell import bench
         faulty = gc.spice_subckt(P.with_(w_cs=P.w_cs / 2))     # cell drawn at half width
         r = bench.run_corners(P, faulty, run, corners=("tt",))["tt"]
         row = spec.load().row("gain_cell.gm")
         caught = not row.passes(r["gm"])
         detail = f"w_cs halved -> gm {r['gm']:.1f} mS vs {row.limit_text()}"
-    elif name in ("short", "open"):
+    elif name in ("short", "open", "pin_swap"):
         from onrung.signoff.lvs import run_lvs
         lay = build_gds(P, run / "layout", faults={name})
         r = run_lvs(lay.gds, lay.cdl, lay.cell, run / "lvs")
+        caught = not r.match
+        detail = "LVS " + ("match (NOT caught)" if r.match else "mismatch: " + "; ".join(r.reasons[:2]))
+    elif name in ("cdl_pin_swap", "cdl_ng"):
+        # schematic faults: the real layout against a wrong CDL
+        from onrung.signoff.lvs import run_lvs
+        lay = build_gds(P, run / "layout")
+        bad = run / "bad.cdl"
+        bad.write_text(gc.cdl_subckt(P, swap=("in", "vcas")) if name == "cdl_pin_swap"
+                       else gc.cdl_subckt(P.with_(ng=P.ng // 2)))
+        r = run_lvs(lay.gds, bad, lay.cell, run / "lvs")
         caught = not r.match
         detail = "LVS " + ("match (NOT caught)" if r.match else "mismatch: " + "; ".join(r.reasons[:2]))
     elif name == "spacing":
         from onrung.signoff.drc import run_drc
         lay = build_gds(P, run / "layout", faults={name})
         r = run_drc(lay.gds, lay.cell, run / "drc")
-        caught = r.count > 0
+        caught = not r.clean
         detail = f"DRC {r.count} violations {r.per_rule}"
     elif name == "no_ring":
         from onrung.signoff.guard_ring import check_guard_ring
@@ -176,15 +260,27 @@ def _fault(name: str):
     return _signoff(f"fault {name} caught", caught, detail, time.monotonic() - t0)
 
 
-FAULTS = ("mis_size", "short", "open", "spacing", "no_ring")
+FAULTS = ("mis_size", "short", "open", "spacing", "no_ring", "pin_swap", "cdl_pin_swap", "cdl_ng")
 STEPS = {"layout": layout, "drc": drc, "lvs": lvs, "guard": guard, "extract": extract,
-         "sim": sim, "mc": mc, "sim-extracted": sim_extracted}
+         "sim": sim, "mc": mc, "sim-extracted": sim_extracted, "spiral": spiral,
+         "spiral-model": spiral_model, "tsection": tsection}
 
 
-#: result files each step writes (removed before it runs, so a crash leaves no stale pass)
-_WRITES = {"sim": [f"gain_cell/schematic/{c}" for c in ("tt", "ss", "ff")],
-           "mc": ["gain_cell/schematic/mc_tt"],
-           "sim-extracted": [f"gain_cell/extracted/{c}" for c in ("tt", "ss", "ff")]}
+def _writes(step: str) -> list[str]:
+    """Result files ``step`` writes (removed before it runs: a crash leaves no stale pass)."""
+    from onrung import spec
+    s = spec.load()
+    if step in ("sim", "sim-extracted"):
+        view = "schematic" if step == "sim" else "extracted"
+        return [f"gain_cell/{view}/{c}" for v, c in s.required_runs("gain_cell") if v == view
+                and not c.startswith("mc_")] + (["study/pre_layout/tt"] if view == "extracted" else [])
+    if step == "mc":
+        return [f"gain_cell/{v}/{c}" for v, c in s.required_runs("gain_cell") if c.startswith("mc_")]
+    if step == "spiral":
+        return ["study/spiral/signoff"]
+    if step == "spiral-model":
+        return ["study/spiral/model"]
+    return []
 
 
 def _signoff_name(step: str) -> str | None:
@@ -194,17 +290,35 @@ def _signoff_name(step: str) -> str | None:
             "extract": "extraction"}.get(step)
 
 
-def _forget(step: str) -> Path | None:
+def _forget(step: str) -> None:
     """Remove what ``step`` wrote before; for a sign-off step leave a FAIL placeholder
     that only its own successful end overwrites (a crash is never read as a pass)."""
-    name = _signoff_name(step)
-    for rel in _WRITES.get(step, []):
+    for rel in _writes(step):
         (results.ROOT / f"{rel}.json").unlink(missing_ok=True)
+    if step in ("spiral", "spiral-model"):
+        for f in (results.ROOT / "signoff" / "spiral").glob(
+                "signoff_spiral_*.json" if step == "spiral" else "model_*.json"):
+            f.unlink()
+        name = "spiral sweep" if step == "spiral" else "spiral model"
+        results.write("signoff", "spiral", name.replace(" ", "_"),
+                      {"step": f"spiral {name.split()[1]} finished", "result": "FAIL",
+                       "detail": "did not finish (crashed or not run to its end)", "seconds": 0})
+        return
+    name = _signoff_name(step)
     if name is None:
-        return None
-    return results.write("signoff", "gain_cell", name.replace(" ", "_"),
-                         {"step": f"gain_cell {name}", "result": "FAIL",
-                          "detail": "did not finish (crashed or not run to its end)", "seconds": 0})
+        return
+    results.write("signoff", "gain_cell", name.replace(" ", "_"),
+                  {"step": f"gain_cell {name}", "result": "FAIL",
+                   "detail": "did not finish (crashed or not run to its end)", "seconds": 0})
+
+
+def _finished(step: str, ok: bool) -> None:
+    if step in ("spiral", "spiral-model"):
+        name = "spiral sweep" if step == "spiral" else "spiral model"
+        results.write("signoff", "spiral", name.replace(" ", "_"),
+                      {"step": f"spiral {name.split()[1]} finished", "result": "pass",
+                       "detail": "ran to its end" + ("" if ok else " (with failures, listed above)"),
+                       "seconds": 0})
 
 
 def main(argv=None) -> int:
@@ -224,12 +338,18 @@ def main(argv=None) -> int:
         return 2
     try:
         kit.require("ngspice", "magic", "klayout-python")
-    except kit.NoKit as e:      # no kit here: say so, lose nothing, do not fail
-        print(f"{step}: {e}")
+    except kit.NoKit as e:
+        if kit.kit_required():      # the kit is expected here: its absence is a failure
+            print(f"error: {step}: {e} (ONRUNG_REQUIRE_KIT=1: the kit is expected on this machine)",
+                  file=sys.stderr)
+            return 1
+        print(f"{step}: {e}")       # no kit here: say so, lose nothing, do not fail
         return 0
-    placeholder = _forget(step)
+    _forget(step)
     try:
-        return 0 if fn() else 1
+        ok = bool(fn())
+        _finished(step, ok)
+        return 0 if ok else 1
     except Exception as e:   # a crashed step is an error with its reason, never a pass
         traceback.print_exc()
         print(f"error: step {step} crashed: {e}", file=sys.stderr)

@@ -2,6 +2,11 @@
 
 Everything that needs the kit calls :func:`require` and gets a ``NoKit``
 exception (tests turn it into the ``nokit`` outcome) instead of a traceback.
+
+On a machine where the kit is expected (``ONRUNG_REQUIRE_KIT=1``, set by .ci/run
+there), a missing or wrong kit is an error, not ``nokit``: :func:`kit_required`.
+Tools get a usable HOME even when none is given (Magic segfaults in batch with
+HOME unset): :func:`tool_env`.
 """
 from __future__ import annotations
 
@@ -24,14 +29,33 @@ def kit_dir() -> Path:
     return pdk_root() / KIT_NAME
 
 
+def kit_files() -> list[Path]:
+    """Files the flow reads from the kit; all must exist for the kit to count as present."""
+    return [spiceinit(), magicrc(), drc_script(), lvs_script(),
+            kit_dir() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"]
+
+
+def missing_kit_files() -> list[Path]:
+    return [f for f in kit_files() if not f.is_file()]
+
+
 def have_kit() -> bool:
-    return (kit_dir() / "libs.tech").is_dir()
+    return (kit_dir() / "libs.tech").is_dir() and not missing_kit_files()
+
+
+def kit_required() -> bool:
+    """True where the kit is expected (ONRUNG_REQUIRE_KIT=1): no kit is then a failure."""
+    return os.environ.get("ONRUNG_REQUIRE_KIT", "") == "1"
 
 
 def require(*tools: str) -> Path:
     """Return the kit folder, or raise NoKit naming what is missing."""
-    if not have_kit():
+    if not (kit_dir() / "libs.tech").is_dir():
         raise NoKit(f"nokit: {kit_dir()} not found (set PDK_ROOT to the folder holding {KIT_NAME})")
+    miss = missing_kit_files()
+    if miss:
+        raise NoKit(f"nokit: {kit_dir()} is not a usable {KIT_NAME} kit: missing "
+                    + ", ".join(str(m) for m in miss[:3]))
     for t in tools:
         if t == "klayout-python":
             if not Path(python_exe()).exists():
@@ -62,9 +86,20 @@ def lvs_script() -> Path:
     return kit_dir() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 
 
+def fallback_home() -> Path:
+    """HOME for tools when none is given (also the Makefile's choice)."""
+    return Path("/tmp") / f"onrung-home-{os.getuid()}"
+
+
 def tool_env() -> dict:
-    """Environment for kit tools: PDK points at IHP (the machine's default is sky130A)."""
+    """Environment for kit tools: PDK points at IHP (the machine's default is sky130A),
+    and HOME is set to a usable folder when it is unset or empty."""
     env = dict(os.environ)
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = KIT_NAME
+    home = env.get("HOME", "")
+    if not home or not Path(home).is_dir():
+        h = fallback_home()
+        h.mkdir(parents=True, exist_ok=True)
+        env["HOME"] = str(h)
     return env

@@ -12,12 +12,12 @@ import numpy as np
 
 from onrung import kit
 
-#: corners every bench runs in CI: typical and two extremes (MOS corner, temperature)
-CORNERS = {
-    "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", temp=27),
-    "ss": dict(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp=85),
-    "ff": dict(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp=-40),
-}
+def corners(spec=None) -> dict[str, dict]:
+    """The corner table (name -> mos, res, cap, temp) from the specification table."""
+    if spec is None:
+        from onrung import spec as spec_mod
+        spec = spec_mod.load()
+    return spec.corners()
 
 
 class SimError(RuntimeError):

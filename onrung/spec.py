@@ -6,9 +6,20 @@ from pathlib import Path
 
 import yaml
 
+from onrung.gates import finite, limits_text, within
+
 SPEC = Path(__file__).resolve().parent.parent / "spec" / "onrung.yaml"
 KINDS = ("binding", "stretch")
 REQUIRED = ("name", "block", "bench", "figure", "unit", "kind", "brief")
+
+#: the blocks the table may name, and the benches that measure each.  A row naming
+#: anything else is an error (a typo would otherwise drop the row silently).
+#: The amplifier benches are planned (issue 7); their rows stay on not_yet_met.
+BENCHES = {
+    "gain_cell": ("gain_cell",),
+    "amplifier": ("amplifier_sp", "amplifier_pss", "amplifier_op", "amplifier_tran"),
+}
+CORNER_KEYS = {"mos": str, "res": str, "cap": str, "temp": (int, float)}
 
 
 class SpecError(ValueError):
@@ -35,22 +46,17 @@ class Row:
         return self.kind == "binding"
 
     def limit_text(self) -> str:
-        parts = []
-        if self.min is not None:
-            parts.append(f">= {self.min:g}")
-        if self.max is not None:
-            parts.append(f"<= {self.max:g}")
-        return (" and ".join(parts) or "printed") + f" {self.unit}"
+        return (limits_text(self.min, self.max) or "printed") + f" {self.unit}"
 
-    def passes(self, value: float) -> bool:
-        if self.min is not None and value < self.min:
-            return False
-        if self.max is not None and value > self.max:
-            return False
-        return True
+    def passes(self, value) -> bool:
+        """A finite number inside the limits; None, NaN and inf fail (onrung.gates.within)."""
+        return within(value, self.min, self.max)
 
-    def worst(self, values: list[float]) -> float:
-        """The sample furthest toward failing this row."""
+    def worst(self, values: list):
+        """The sample furthest toward failing this row (a missing or non-finite one first)."""
+        for v in values:
+            if not finite(v):
+                return v
         if self.min is not None and self.max is None:
             return min(values)
         if self.max is not None and self.min is None:
@@ -74,6 +80,22 @@ class Spec:
 
     def block_rows(self, block: str) -> list[Row]:
         return [r for r in self.rows if r.block == block]
+
+    def corners(self) -> dict[str, dict]:
+        """Corner name -> {mos, res, cap, temp} (the table's one definition)."""
+        return dict(self.conditions.get("corners") or {})
+
+    def block_conditions(self, block: str) -> dict:
+        return dict(self.conditions.get(block) or {})
+
+    def required_runs(self, block: str) -> list[tuple[str, str]]:
+        """(view, corner) runs a block's rows must be measured in, from its conditions."""
+        c = self.block_conditions(block)
+        runs = [(v, k) for v in c.get("views", []) for k in c.get("corners", [])]
+        mc = c.get("mc")
+        if mc:
+            runs.append((mc["view"], f"mc_{mc['corner']}"))
+        return runs
 
 
 def _num(v, where):
@@ -107,6 +129,11 @@ def load(path: Path | str = SPEC) -> Spec:
             raise SpecError(f"{where}: unknown field(s) {', '.join(sorted(unknown))}")
         if r["kind"] not in KINDS:
             raise SpecError(f"{where}: kind must be binding or stretch, not {r['kind']!r}")
+        if r["block"] not in BENCHES:
+            raise SpecError(f"{where}: unknown block {r['block']!r}; known: {', '.join(BENCHES)}")
+        if r["bench"] not in BENCHES[r["block"]]:
+            raise SpecError(f"{where}: unknown bench {r['bench']!r} for block {r['block']!r}; "
+                            f"known: {', '.join(BENCHES[r['block']])}")
         if r["name"] in seen:
             raise SpecError(f"{where}: duplicate row name")
         seen.add(r["name"])
@@ -125,4 +152,32 @@ def load(path: Path | str = SPEC) -> Spec:
             raise SpecError(f"not_yet_met names {n!r}, which is no row")
         if not next(r for r in rows if r.name == n).binding:
             raise SpecError(f"not_yet_met names {n!r}, a stretch row (the list holds binding rows)")
-    return Spec(tuple(rows), nym, doc.get("conditions") or {})
+    conds = doc.get("conditions") or {}
+    _check_conditions(conds, path.name)
+    return Spec(tuple(rows), nym, conds)
+
+
+def _check_conditions(conds: dict, where: str) -> None:
+    if not isinstance(conds, dict):
+        raise SpecError(f"{where}: 'conditions' must be a mapping")
+    corners = conds.get("corners") or {}
+    if not isinstance(corners, dict):
+        raise SpecError(f"{where}: conditions.corners must be a mapping of corner names")
+    for name, c in corners.items():
+        if not isinstance(c, dict) or set(c) != set(CORNER_KEYS):
+            raise SpecError(f"{where}: corner {name!r} needs exactly {', '.join(CORNER_KEYS)}")
+        for k, typ in CORNER_KEYS.items():
+            if isinstance(c[k], bool) or not isinstance(c[k], typ):
+                raise SpecError(f"{where}: corner {name!r}: {k}={c[k]!r} has the wrong type")
+    for block in BENCHES:
+        bc = conds.get(block) or {}
+        for k in bc.get("corners", []):
+            if k not in corners:
+                raise SpecError(f"{where}: {block} runs corner {k!r}, which conditions.corners "
+                                "does not define")
+        mc = bc.get("mc")
+        if mc is not None:
+            if not isinstance(mc, dict) or set(mc) != {"view", "corner", "samples", "seed"}:
+                raise SpecError(f"{where}: {block}.mc needs view, corner, samples, seed")
+            if mc["corner"] not in corners:
+                raise SpecError(f"{where}: {block}.mc corner {mc['corner']!r} is not defined")

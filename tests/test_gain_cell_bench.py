@@ -1,20 +1,67 @@
-"""Gain cell bench: figures at the corners, a repeatable Monte Carlo, and the planted
-fault 'gain device width halved' caught by the gm row."""
+"""Gain cell bench: figures at the table's corners, a repeatable Monte Carlo, the planted
+fault 'gain device width halved' caught by the gm row, and every generated deck
+applying exactly the spec table's corners, temperatures, supplies, bias and frequencies."""
+import re
+
+import numpy as np
 import pytest
 
 from onrung import spec
-from onrung.benches import gain_cell as bench
 from onrung.cells import gain_cell as gc
+from onrung.cells.gain_cell import bench
 
 P = gc.GainCellParams()
+S = spec.load()
 
 
-def test_corners_give_sane_figures(need_kit, tmp_path):
+def _deck_facts(deck: str) -> dict:
+    g = lambda pat: re.search(pat, deck, re.M)   # noqa: E731
+    m = g(r"^sp lin (\d+) (\S+) (\S+)")
+    n, f0, f1 = int(m.group(1)), float(m.group(2)), float(m.group(3))
+    return {"mos": g(r"^\.lib cornerMOSlv\.lib (\S+)").group(1),
+            "res": g(r"^\.lib cornerRES\.lib (\S+)").group(1),
+            "cap": g(r"^\.lib cornerCAP\.lib (\S+)").group(1),
+            "temp": float(g(r"^\.temp (\S+)").group(1)),
+            "vdd": float(g(r"^Vdd vdd 0 (\S+)").group(1)),
+            "vcas": float(g(r"^Vcas vcas 0 (\S+)").group(1)),
+            "iref": float(g(r"^Iref vdd gref (\S+)").group(1)),
+            "z0": {float(x) for x in re.findall(r"portnum \d z0 (\S+)", deck)},
+            "freqs": np.linspace(f0, f1, n),
+            "replica": re.findall(r"^XMr\d .* sg13_lv_nmos (.*)$", deck, re.M)}
+
+
+@pytest.mark.parametrize("corner", list(S.block_conditions("gain_cell")["corners"]) + ["mc"])
+def test_every_deck_applies_the_tables_conditions(corner):
+    """Read back from the deck text itself, not from the bench's variables."""
+    bc = S.block_conditions("gain_cell")
+    mc = bc["mc"]
+    c = S.corners()[mc["corner"] if corner == "mc" else corner]
+    d = _deck_facts(bench.deck(P, gc.spice_subckt(P), mc["corner"] if corner == "mc" else corner,
+                               seed=mc["seed"] if corner == "mc" else None))
+    assert d["mos"] == c["mos"] + ("_mismatch" if corner == "mc" else "")
+    assert (d["res"], d["cap"], d["temp"]) == (c["res"], c["cap"], c["temp"])
+    assert (d["vdd"], d["vcas"]) == (bc["vdd_V"], bc["vcas_V"])
+    assert d["z0"] == {bc["z0_ohm"]}
+    assert d["iref"] * P.n_inst == pytest.approx(bc["id_bias_mA"] * 1e-3, rel=1e-6)
+    for row in ("gain_cell.gm", "gain_cell.cin", "gain_cell.cout"):
+        f = S.row(row).conditions["f_GHz"] * 1e9
+        assert np.min(abs(d["freqs"] - f)) < 1e-6 * f, row
+    # the mirror replica is one instance of the cascode: same w per instance, l, ng
+    assert len(d["replica"]) == 2
+    for r, which in zip(d["replica"], ("cs", "cg")):
+        assert f"w={P.w_inst(which)}u" in r and f"l={P.l}u" in r and f"ng={P.ng}" in r
+
+
+def test_corner_table_in_the_runs(need_kit, tmp_path):
     r = bench.run_corners(P, gc.spice_subckt(P), tmp_path)
-    assert set(r) == {"tt", "ss", "ff"}
-    assert r["ss"]["gm"] < r["tt"]["gm"] < r["ff"]["gm"]
+    assert set(r) == set(S.block_conditions("gain_cell")["corners"])
+    # gm falls with temperature at each process corner; ff above ss at equal temperature
+    assert r["ss_85"]["gm"] < r["ss_m40"]["gm"] and r["ff_85"]["gm"] < r["ff_m40"]["gm"]
+    assert r["ss_85"]["gm"] < r["tt"]["gm"] < r["ff_m40"]["gm"]
     for f in r.values():
-        assert 0.5 < f["vg"] < 1.0 and f["id"] > 0 and f["cin"] > f["cout"] > 0
+        assert 0.5 < f["vg"] < 1.0 and f["cin"] > f["cout"] > 0
+        # the cascode replica sets the cell's current within 5 % of the table's bias
+        assert f["id"] == pytest.approx(S.block_conditions("gain_cell")["id_bias_mA"], rel=0.05)
 
 
 def test_mc_is_repeatable_and_varies(need_kit, tmp_path):
@@ -28,5 +75,21 @@ def test_fault_halved_gain_device_fails_gm_row(need_kit, tmp_path):
     """Planted fault: the cell's gain device drawn at half width, biased as designed."""
     faulty = gc.spice_subckt(P.with_(w_cs=P.w_cs / 2))
     r = bench.run_corners(P, faulty, tmp_path, corners=("tt",))
-    row = spec.load().row("gain_cell.gm")
+    row = S.row("gain_cell.gm")
     assert not row.passes(r["tt"]["gm"]), f"fault not caught: gm={r['tt']['gm']:.1f} mS"
+
+
+def test_bench_blocks_and_chokes_are_numerically_quiet(need_kit, tmp_path, monkeypatch):
+    """100 uF / 10 mH against 10x larger: Cout and Cin move by < 0.01 fF (1 F / 1 H moved
+    Cout by 0.2 fF, KITNOTES)."""
+    a = bench.run_corners(P, gc.spice_subckt(P), tmp_path / "a", corners=("tt",))["tt"]
+    monkeypatch.setattr(bench, "C_BLOCK", "1m")
+    monkeypatch.setattr(bench, "L_CHOKE", "100m")
+    b = bench.run_corners(P, gc.spice_subckt(P), tmp_path / "b", corners=("tt",))["tt"]
+    assert abs(a["cout"] - b["cout"]) < 0.01 and abs(a["cin"] - b["cin"]) < 0.01
+
+
+def test_a_sweep_without_the_rows_frequency_is_an_error(need_kit, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "NPTS", 150)      # 0.1 .. 20 GHz in 150 points misses 5 GHz
+    with pytest.raises(Exception, match="no point at"):
+        bench.run_corners(P, gc.spice_subckt(P), tmp_path, corners=("tt",))

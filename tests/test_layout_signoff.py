@@ -12,17 +12,17 @@ import pytest
 
 from onrung import kit
 from onrung.cells.gain_cell import CELL, GainCellParams
-from onrung.layout.gain_cell import FAULTS, magic_tcl, plan
+from onrung.cells.gain_cell.layout import FAULTS, magic_tcl, plan
 
 P = GainCellParams()
 
 
 def _need_kit():
-    if not kit.have_kit():
-        pytest.skip(f"nokit: {kit.kit_dir()} not found")
     try:
         kit.require("magic", "klayout-python")
     except kit.NoKit as e:
+        if kit.kit_required():
+            pytest.fail(f"{e} (ONRUNG_REQUIRE_KIT=1: the kit is expected on this machine)")
         pytest.skip(str(e) if str(e).startswith("nokit") else f"nokit: {e}")
 
 
@@ -71,7 +71,7 @@ OTHER = GainCellParams(w_cs=48.0, w_cg=36.0, n_inst=4, ng=3, l=0.2)
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
     _need_kit()
-    from onrung.layout.build import build_gds
+    from onrung.cells.gain_cell.build import build_gds
 
     def get(p=P, faults=frozenset()):
         d = tmp_path_factory.mktemp("layout")

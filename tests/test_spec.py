@@ -46,7 +46,18 @@ def test_cell_rows_follow_hand_analysis(row, key, side):
     ("no_limit", "needs min or max"), ("bad_kind", "binding or stretch"),
     ("text_limit", "not a number"), ("unknown_nym", "which is no row"),
     ("revised_no_reason", "written reason"), ("not_yaml", "not valid YAML"),
-    ("missing_file", "not found")])
+    ("missing_file", "not found"), ("unknown_block", "unknown block 'gian_cell'"),
+    ("unknown_bench", "unknown bench 'gain_cel'"), ("undefined_corner", "corner 'ss_hot'"),
+    ("bad_corner", "wrong type")])
 def test_malformed_spec_is_a_clear_error(case, msg):
     with pytest.raises(spec.SpecError, match=msg):
         spec.load(CASES / f"{case}.yaml")
+
+
+def test_corners_bound_each_row():
+    """tt 27, and the slow and fast corners at both temperature extremes (issue 5)."""
+    c = spec.load().corners()
+    want = {("mos_tt", 27), ("mos_ss", -40), ("mos_ss", 85), ("mos_ff", -40), ("mos_ff", 85)}
+    assert want <= {(v["mos"], v["temp"]) for v in c.values()}
+    for block in ("gain_cell", "amplifier"):
+        assert set(spec.load().block_conditions(block)["corners"]) == set(c)

@@ -4,6 +4,11 @@ A run counts only when the deck finished: a result database must exist and the
 log must carry the deck's own verdict (a clean line or a "Violated rules" line).
 A missing database, an unexpected exit status (signals, e.g. the segfault seen
 once) or no verdict is a crash: :class:`DrcCrash`, never a pass.
+
+KLayout's deck segfaults now and then (exit 11 inside run_drc.py, seen here on
+about one run in fifty); a crashed run is not a verdict, so the deck is run again,
+up to ``retries`` more times, and the number of attempts is kept with the result.
+The verdict is the ``drc.violations`` gate (onrung.gates): zero markers.
 """
 from __future__ import annotations
 
@@ -15,6 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onrung import kit
+from onrung.gates import gate
 
 
 class DrcCrash(RuntimeError):
@@ -31,10 +37,11 @@ class DrcResult:
     seconds: float
     exit_code: int
     descriptions: dict = field(default_factory=dict)
+    attempts: int = 1
 
     @property
     def clean(self) -> bool:
-        return self.count == 0
+        return gate("drc.violations").passes(self.count)
 
     def summary(self) -> str:
         if self.clean:
@@ -65,8 +72,23 @@ _CLEAN_MARKS = ("DRC Check Passed", "No DRC violations", "Violations were detect
                 "Violated rules are")
 
 
-def run_drc(gds, topcell: str, run_dir, timeout: float = 900, extra_args=()) -> DrcResult:
-    """Run the full deck without density (leaf cell) and count the markers per rule."""
+def run_drc(gds, topcell: str, run_dir, timeout: float = 900, extra_args=(),
+            retries: int = 2) -> DrcResult:
+    """Run the full deck without density (leaf cell) and count the markers per rule;
+    a crashed run (no verdict) is repeated up to ``retries`` times, then raised."""
+    for attempt in range(1, retries + 2):
+        try:
+            r = _run_drc_once(gds, topcell, run_dir, timeout, extra_args)
+            r.attempts = attempt
+            return r
+        except DrcCrash as e:
+            if attempt > retries or "timed out" in str(e):
+                raise
+            print(f"DRC crashed (attempt {attempt}), running it again: {e}")
+    raise AssertionError("unreachable")
+
+
+def _run_drc_once(gds, topcell: str, run_dir, timeout: float, extra_args) -> DrcResult:
     kdir = kit.require("klayout-python")
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()

@@ -50,11 +50,18 @@ quit -noprompt
 """
 
 
+#: the extracted views written beside the chosen one (docs/extraction.md, "pre_layout"):
+#: name suffix -> reduce() options.  "" is the view the flow signs off.
+VARIANTS = {"": dict(pre_layout=1), "_pl0": dict(pre_layout=0),
+            "_fingers": dict(pre_layout=1, fingers_apart=True)}
+
+
 def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
             series_r: dict[str, float] | None = None, timeout: float = 300) -> PexResult:
     """Extract ``cell`` from the .mag files in ``layout_dir`` inside ``run_dir``.
 
-    ``series_r``: lumped pin resistances (from :func:`resistance_report`) to add."""
+    ``series_r``: lumped pin resistances (from :func:`resistance_report`) to add.
+    Writes ``<cell>_pex.spice`` (signed-off view) and the comparison views of VARIANTS."""
     kit.require("magic")
     layout_dir, run_dir = Path(layout_dir), Path(run_dir)
     mags = list(layout_dir.glob("*.mag"))
@@ -75,11 +82,14 @@ def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
     if r.returncode != 0 or "ONRUNG_DONE" not in r.stdout or not raw.is_file():
         raise ExtractError(f"magic extraction failed in {run_dir} (exit {r.returncode})")
     try:
-        text, summary = pex_reduce.reduce(raw.read_text(), cell, pins, series_r=series_r)
+        for suffix, opts in VARIANTS.items():
+            text, s = pex_reduce.reduce(raw.read_text(), cell, pins, series_r=series_r, **opts)
+            (run_dir / f"{cell}_pex{suffix}.spice").write_text(text)
+            if suffix == "":
+                summary = s
     except ValueError as e:
         raise ExtractError(f"{raw}: {e}") from e
     out = run_dir / f"{cell}_pex.spice"
-    out.write_text(text)
     dt = time.monotonic() - t0
     summary["seconds"] = round(dt, 2)
     (run_dir / "summary.json").write_text(json.dumps(summary, indent=1))

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onrung import kit
+from onrung.gates import gate
 
 SCRIPT = Path(__file__).with_name("guard_ring_check.py")
 
@@ -38,12 +39,13 @@ def check_guard_ring(gds, topcell: str, pin: str = "sub", reach_um: float = 1.0,
     kit.require("klayout-python")
     t0 = time.monotonic()
     r = subprocess.run([kit.python_exe(), str(SCRIPT), str(Path(gds).resolve()), topcell, pin,
-                        str(reach_um)], capture_output=True, text=True, timeout=timeout,
+                        str(reach_um)], env=kit.tool_env(), capture_output=True, text=True, timeout=timeout,
                        stdin=subprocess.DEVNULL)
     dt = time.monotonic() - t0
     for line in r.stdout.splitlines():
         if line.startswith("ONRUNG_GUARD "):
             d = json.loads(line[len("ONRUNG_GUARD "):])
-            return GuardResult(ok=bool(d["ok"]) and not d["reasons"], reasons=d["reasons"],
+            reasons = list(d["reasons"]) or ([] if d["ok"] else ["checker gave no reason"])
+            return GuardResult(ok=gate("guard.failures").passes(len(reasons)), reasons=reasons,
                                stats=d.get("stats", {}), seconds=dt)
     raise GuardCrash(f"guard check gave no verdict (exit {r.returncode}): {r.stderr[-800:]}")

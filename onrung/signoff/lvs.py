@@ -1,10 +1,19 @@
 """LVS with the kit's KLayout deck (run_lvs.py --run_mode=deep).
 
 run_lvs.py exits 0 even when the netlists differ, so its exit code and log are
-never the verdict: the .lvsdb is read back with klayout.db (in $PYTHON_EXE, by
-``lvsdb_read.py``) and the cell matches only when every circuit, net, device and
-pin pair is an exact Match (no MatchWithWarning = parameter mismatch).  A run
-with no .lvsdb or an unreadable one is an :class:`LvsCrash`.
+never the verdict: the verdict comes from the .lvsdb alone, read back with
+klayout.db (in $PYTHON_EXE, by ``lvsdb_read.py``).  The cell matches only when
+
+- every circuit, net, device and pin pair is an exact Match (no MatchWithWarning),
+- every pin, and every labelled net, is paired with the same name on both sides
+  (the deck pairs nets by topology: a pin swap pairs "in" with "VCAS" as a Match),
+- every MOS device has as many fingers in the layout as the CDL gives it
+  (sum of ng*m over the CDL devices the deck merged): the kit deck merges
+  parallel devices and does not compare ng.
+
+Each of the three is a gate in onrung.gates (lvs.mismatches, lvs.finger_diff).
+A run with no .lvsdb or an unreadable one is an :class:`LvsCrash`.  The deck's own
+log line ("Outcome") is kept for the record only.
 """
 from __future__ import annotations
 
@@ -16,6 +25,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onrung import kit
+from onrung.gates import gate
 
 READER = Path(__file__).with_name("lvsdb_read.py")
 
@@ -35,6 +45,7 @@ class LvsResult:
     seconds: float
     deck_says: str = ""          # the deck's own "Comparison mode" line, for the record
     extracted: Path | None = None
+    devices: list = field(default_factory=list)
 
     def summary(self) -> str:
         if self.match:
@@ -43,7 +54,7 @@ class LvsResult:
 
 
 def read_lvsdb(lvsdb: Path, topcell: str, timeout: float = 120) -> dict:
-    r = subprocess.run([kit.python_exe(), str(READER), str(lvsdb), topcell],
+    r = subprocess.run([kit.python_exe(), str(READER), str(lvsdb), topcell], env=kit.tool_env(),
                        capture_output=True, text=True, timeout=timeout, stdin=subprocess.DEVNULL)
     for line in r.stdout.splitlines():
         if line.startswith("ONRUNG_LVSDB "):
@@ -77,11 +88,76 @@ def run_lvs(gds, cdl, topcell: str, run_dir, timeout: float = 900, extra_args=()
     m = re.search(r"Outcome\s*\|\s*([^|]*?)\s*\|", text)
     deck = m.group(1) if m else ""
     reasons = list(res.get("reasons", []))
-    match = bool(res.get("ok")) and not reasons
-    if match and deck and "PASS" not in deck:
-        match = False
-        reasons.append(f"deck outcome: {deck}")
+    if not res.get("ok") and not reasons:
+        reasons.append("lvsdb reader gave no verdict")
+    fd = finger_diffs(res.get("devices", []), Path(cdl).read_text(), topcell)
+    for name, diff in fd.items():
+        if not gate("lvs.finger_diff").passes(diff):
+            reasons.append(f"device {name}: layout fingers differ from the CDL by {diff:+d}")
+    match = gate("lvs.mismatches").passes(len(reasons))
     ext = sorted(run_dir.glob("*_extracted.cir"))
     return LvsResult(match=match, reasons=reasons, counts=res.get("counts", {}), lvsdb=dbs[0],
                      log=log, run_dir=run_dir, seconds=dt, deck_says=deck,
-                     extracted=ext[0] if ext else None)
+                     extracted=ext[0] if ext else None, devices=res.get("devices", []))
+
+
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _val(s: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", s.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {s!r}")
+    return float(m.group(1)) * _SI.get(m.group(2), 1.0)
+
+
+def cdl_mos(cdl: str, topcell: str) -> list[dict]:
+    """MOS devices of ``topcell`` in a CDL netlist: nets (D G S B, upper case) and ng*m."""
+    lines, cur = [], None
+    for raw in cdl.splitlines():
+        s = raw.strip()
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            lines.append(s)
+    out = []
+    for s in lines:
+        tok = s.split()
+        key = tok[0].lower()
+        if key == ".subckt":
+            cur = tok[1].lower()
+        elif key == ".ends":
+            cur = None
+        elif cur == topcell.lower() and key.startswith("m") and len(tok) >= 6:
+            kv = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[6:] if "=" in t)}
+            ng = int(round(_val(kv.get("ng", "1")))) if "ng" in kv else 1
+            mult = int(round(_val(kv.get("m", "1"))))
+            d, g, src, b = (x.upper() for x in tok[1:5])
+            out.append({"class": tok[5].lower(), "D": d, "G": g, "S": src, "B": b,
+                        "fingers": ng * mult})
+    return out
+
+
+def finger_diffs(devices: list[dict], cdl: str, topcell: str) -> dict[str, int]:
+    """Layout fingers minus CDL fingers, per paired MOS device (keyed by schematic name).
+
+    Layout fingers: the number of gate regions the deck merged into the device
+    (``layout_parts``).  CDL fingers: the sum of ng*m over the CDL devices on the
+    same class and nets (the deck merges those the same way)."""
+    cdl_devs = cdl_mos(cdl, topcell)
+
+    def key(cls, nets):
+        return (cls.lower(), nets["G"].upper(), nets["B"].upper(),
+                frozenset((nets["S"].upper(), nets["D"].upper())))
+    want: dict = {}
+    for d in cdl_devs:
+        k = key(d["class"], d)
+        want[k] = want.get(k, 0) + d["fingers"]
+    out = {}
+    for dev in devices:
+        cls = dev.get("class", "")
+        if "mos" not in cls.lower() or "schematic_nets" not in dev or "layout_parts" not in dev:
+            continue
+        k = key(cls, {t: (n or "?") for t, n in dev["schematic_nets"].items()})
+        out[dev.get("schematic", "?")] = int(dev["layout_parts"]) - want.get(k, 0)
+    return out

@@ -141,9 +141,20 @@ def merge(fingers: list[Finger]) -> list[dict]:
     return devs
 
 
+def per_finger(fingers: list[Finger]) -> list[dict]:
+    """One device per extracted finger (ng=1), as Magic wrote them (a comparison view)."""
+    return [{"path": f.path, "model": f.model, "d": f.d, "g": f.g, "s": f.s, "b": f.b,
+             "w": f.params["w"], "l": f.params["l"], "ng": 1,
+             **{k: f.params.get(k, 0.0) for k in ("ad", "as", "pd", "ps")}} for f in fingers]
+
+
 def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
-           series_r: dict[str, float] | None = None) -> tuple[str, dict]:
+           series_r: dict[str, float] | None = None, pre_layout: int = 1,
+           fingers_apart: bool = False) -> tuple[str, dict]:
     """Return (simulation subckt text named ``top`` with ``pins`` in order, summary).
+
+    ``pre_layout`` is written on every device (docs/extraction.md says why 1);
+    ``fingers_apart`` keeps Magic's one-device-per-finger (comparison view only).
 
     ``series_r`` (pin -> ohm): a lumped resistor between the pin and the rest of
     its net (the net's devices and capacitors move to node ``<pin>_int``)."""
@@ -154,7 +165,7 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
     missing = [p for p in pins if p not in ports]
     if missing:
         raise ValueError(f"extracted {top} lacks pin(s) {', '.join(missing)} (ports: {' '.join(ports)})")
-    devs = merge(fingers)
+    devs = per_finger(fingers) if fingers_apart else merge(fingers)
     series_r = {k: v for k, v in (series_r or {}).items() if v > 0}
     if series_r:
         ren = {p: f"{p}_int" for p in series_r}
@@ -164,12 +175,14 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
         caps = [(ren.get(a, a), ren.get(b, b), c) for a, b, c in caps]
         ress = [(ren.get(a, a), ren.get(b, b), r) for a, b, r in ress]
         ress += [(p, ren[p], r) for p, r in sorted(series_r.items())]
-    out = [f"* {top}: extracted by Magic, fingers merged per drawn device (onrung.signoff.pex_reduce)",
+    how = "one device per finger" if fingers_apart else "fingers merged per drawn device"
+    out = [f"* {top}: extracted by Magic, {how}, pre_layout={pre_layout} (onrung.signoff.pex_reduce)",
            f".subckt {top} {' '.join(pins)}"]
     for i, d in enumerate(devs):
         out.append(f"XD{i} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} w={d['w'] * 1e6:.4f}u "
                    f"l={d['l'] * 1e6:.4f}u ng={d['ng']} m=1 ad={d['ad']:.6g} as={d['as']:.6g} "
-                   f"pd={d['pd']:.6g} ps={d['ps']:.6g}" + (" rfmode=1" if rfmode else ""))
+                   f"pd={d['pd']:.6g} ps={d['ps']:.6g}" + (" rfmode=1" if rfmode else "")
+                   + f" pre_layout={pre_layout}")
     ctot: dict[str, float] = defaultdict(float)
     nc = 0
     for a, b, c in caps:

@@ -19,7 +19,11 @@ from __future__ import annotations
 
 from dataclasses import dataclass, asdict, replace
 
-from onrung import templates
+from pathlib import Path
+
+from onrung import jinja
+
+TEMPLATES = Path(__file__).with_name("templates")
 
 #: pin order of the cell subcircuit (simulation, LVS and layout labels)
 PINS = ("in", "out", "vcas", "src", "sub")
@@ -71,10 +75,19 @@ class GainCellParams:
 
 def spice_subckt(p: GainCellParams, rfmode: bool = True) -> str:
     """Simulation subcircuit (kit X-calls, RF mode)."""
-    return templates.render("gain_cell.spice.j2", p=p.as_dict(), pins=PINS, cell=CELL,
+    return jinja.render(TEMPLATES, "gain_cell.spice.j2", p=p.as_dict(), pins=PINS, cell=CELL,
                             rfmode=rfmode)
 
 
-def cdl_subckt(p: GainCellParams) -> str:
-    """LVS netlist (CDL letters) from the same parameters."""
-    return templates.render("gain_cell.cdl.j2", p=p.as_dict(), pins=PINS, cell=CELL)
+def cdl_subckt(p: GainCellParams, swap: tuple[str, str] | None = None) -> str:
+    """LVS netlist (CDL letters) from the same parameters.
+
+    ``swap``: two net names exchanged on the devices (a planted schematic fault:
+    same topology, pins on the wrong nets); the header keeps its pin names."""
+    nets = {n: n for n in PINS + ("mid",)}
+    if swap:
+        a, b = swap
+        if a not in nets or b not in nets:
+            raise ValueError(f"swap {swap}: nets are {sorted(nets)}")
+        nets[a], nets[b] = b, a
+    return jinja.render(TEMPLATES, "gain_cell.cdl.j2", p=p.as_dict(), pins=PINS, cell=CELL, n=nets)

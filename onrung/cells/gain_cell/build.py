@@ -14,9 +14,9 @@ from pathlib import Path
 
 from onrung import kit
 from onrung.cells.gain_cell import CELL, GainCellParams, cdl_subckt
-from onrung.layout.gain_cell import magic_tcl, plan
+from onrung.cells.gain_cell.layout import magic_tcl, plan
 
-REPO = Path(__file__).resolve().parents[2]
+REPO = Path(__file__).resolve().parents[3]
 BUILD = REPO / "build"
 
 
@@ -139,7 +139,7 @@ def signoff(p: GainCellParams, faults=frozenset(), run_dir=None,
     return out
 
 
-if __name__ == "__main__":      # python3 -m onrung.layout.build [fault ...]
+if __name__ == "__main__":      # python3 -m onrung.cells.gain_cell.build [fault ...]
     import sys
 
     res = signoff(GainCellParams(), faults=frozenset(sys.argv[1:]))

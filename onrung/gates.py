@@ -1,0 +1,80 @@
+"""Sign-off gates: every pass/fail decision that is not a spec-table row.
+
+A gate is a named limit (min and/or max) on one measured number.  The sign-off
+wrappers (DRC, LVS, guard ring, extraction, spiral checks) turn their results into
+numbers and ask the gate, so each decision has one place, one limit and one test
+(tests/test_gates.py: a value just past each limit fails, a value at it passes;
+NaN, inf and a missing value fail).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+
+def finite(value) -> bool:
+    """A real number that is neither NaN nor infinite (bool, None and strings are not)."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def within(value, lo: float | None, hi: float | None) -> bool:
+    """The one pass rule of every limit in Onrung: a finite number, lo <= value <= hi."""
+    if not finite(value):
+        return False
+    return (lo is None or value >= lo) and (hi is None or value <= hi)
+
+
+def limits_text(lo: float | None, hi: float | None) -> str:
+    return " and ".join(([f">= {lo:g}"] if lo is not None else []) + ([f"<= {hi:g}"] if hi is not None else []))
+
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    unit: str
+    what: str
+    min: float | None = None
+    max: float | None = None
+
+    def passes(self, value) -> bool:
+        """True only for a finite number inside the limits (None, NaN, inf fail)."""
+        return within(value, self.min, self.max)
+
+    def limit_text(self) -> str:
+        return limits_text(self.min, self.max) + (f" {self.unit}" if self.unit else "")
+
+
+def _g(*a, **k) -> Gate:
+    return Gate(*a, **k)
+
+
+GATES: dict[str, Gate] = {g.name: g for g in (
+    _g("drc.violations", "markers", "kit DRC deck, full, no density", max=0),
+    _g("lvs.mismatches", "pairs", "lvsdb pairs not an exact Match, or paired with another name", max=0),
+    _g("lvs.finger_diff", "fingers", "layout fingers per device minus the CDL's ng*m (either sign)",
+       min=0, max=0),
+    _g("guard.failures", "findings", "guard-ring findings (gates outside a closed, contacted, "
+       "Metal1-covered p+ ring labelled sub)", max=0),
+    _g("extract.instance_diff", "instances", "extracted (w, ng) instances not in the schematic", max=0),
+    _g("spiral.lvs_d_rel", "", "extracted inner diameter / CDL d - 1 (kit deck measures d to ~5 %)",
+       min=-0.05, max=0.05),
+    _g("spiral.lvs_ws_diff", "um", "extracted w or s minus CDL (grid 0.005 um)", min=-0.005, max=0.005),
+    _g("spiral.lvs_nr_diff", "turns", "extracted turns minus CDL nr_r", min=0, max=0),
+    _g("spiral.model_vs_numeric_L", "", "model L / numerical partial-inductance L - 1",
+       min=-0.10, max=0.10),
+    _g("spiral.model_vs_kit_L", "", "model L / kit PCell lEstim - 1 (default inductor2)",
+       min=-0.10, max=0.10),
+    _g("spiral.model_vs_drawn_R", "", "model metal DC R / drawn length x sheet R - 1",
+       min=-0.05, max=0.05),
+    _g("spiral.extracted_vs_drawn", "um", "LVS-extracted w, s or d minus the generator's parameter",
+       min=-0.005, max=0.005),
+    _g("spiral.view_vs_model_S", "", "max |dS| between a view (.s2p read back, ngspice run of the "
+       "SPICE subckt) and the Python model", max=1e-6),
+)}
+
+
+def gate(name: str) -> Gate:
+    try:
+        return GATES[name]
+    except KeyError:
+        raise KeyError(f"unknown gate {name!r}; known: {', '.join(sorted(GATES))}") from None

@@ -1,0 +1,62 @@
+"""bin/onrung: the users' entry point.  Each view is written; a geometry the kit rules
+forbid (or a bad sweep) is a clear error with exit status 2 and no file."""
+import subprocess
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+CLI = REPO / "bin" / "onrung"
+GOOD = ["--w", "6", "--s", "2.5", "--d", "64", "--nr", "2"]
+
+
+def _run(*args):
+    return subprocess.run([str(CLI), *args], capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("view", ["cdl", "spice", "s2p"])
+def test_views_are_written(tmp_path, view):
+    out = tmp_path / f"x.{view}"
+    r = _run("spiral", view, *GOOD, "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    assert {"cdl": "inductor", "spice": ".subckt spiral_w6p00_s2p50_d64p00_n2_S LA LB sub",
+            "s2p": "# Hz S RI R 50"}[view] in text
+    assert list(tmp_path.iterdir()) == [out]          # no temporary file left behind
+
+
+def test_s2p_sweep_options(tmp_path):
+    out = tmp_path / "x.s2p"
+    r = _run("spiral", "s2p", *GOOD, "--fmin", "1e9", "--fmax", "2e9", "--points", "11", "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    rows = [l for l in out.read_text().splitlines() if l and l[0] not in "!#"]
+    assert len(rows) == 11 and float(rows[0].split()[0]) == pytest.approx(1e9)
+
+
+def test_gds_is_written(tmp_path, need_kit):
+    out = tmp_path / "x.gds"
+    r = _run("spiral", "gds", *GOOD, "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    assert out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("args,msg", [
+    (["--w", "1.0", "--s", "2.1", "--d", "30", "--nr", "1"], "w"),        # below TM2 minimum width
+    (["--w", "4", "--s", "1.0", "--d", "30", "--nr", "1"], "s"),          # below the spacing rule
+    (["--w", "4", "--s", "2.1", "--d", "5", "--nr", "1"], "d"),           # below the kit's minimum d
+    (["--w", "4", "--s", "2.1", "--d", "30", "--nr", "7"], "nr"),         # beyond 1..3 turns
+    (["--w", "4.001", "--s", "2.1", "--d", "30", "--nr", "1"], "grid"),   # off the 5 nm grid
+])
+@pytest.mark.parametrize("view", ["gds", "cdl", "spice", "s2p"])
+def test_forbidden_geometry_is_a_clear_error_and_no_file(tmp_path, args, msg, view):
+    out = tmp_path / f"x.{view}"
+    r = _run("spiral", view, *args, "-o", str(out))
+    assert r.returncode == 2
+    assert "error" in r.stderr and "no file written" in r.stderr and msg in r.stderr.lower()
+    assert not out.exists() and list(tmp_path.iterdir()) == []
+
+
+def test_bad_sweep_is_a_clear_error(tmp_path):
+    out = tmp_path / "x.s2p"
+    r = _run("spiral", "s2p", *GOOD, "--fmin", "5e9", "--fmax", "1e9", "-o", str(out))
+    assert r.returncode == 2 and "fmin" in r.stderr and not out.exists()

@@ -1,12 +1,13 @@
 # Onrung
 
 A distributed-amplifier (DA) compiler for the IHP SG13G2 open PDK, in Python.
-It writes SPICE (Jinja2), Magic Tcl layout, and runs the kit's own sign-off
-(KLayout DRC and LVS), Magic extraction and ngspice benches, and judges every
-figure against one specification table (`spec/onrung.yaml`).
+It writes SPICE (Jinja2), Magic Tcl and KLayout Python layout, runs the kit's own
+sign-off (KLayout DRC and LVS), Magic extraction and ngspice benches, and judges
+every figure against one specification table (`spec/onrung.yaml`).
 
-Today the spine is built on the central cell, the cascode gain cell; the amplifier
-rows of the table stay on the `not yet met` list until the amplifier exists.
+Built today: the cascode gain cell (schematic to signed-off, extracted layout) and
+the spiral-inductor family (layout, DRC, LVS, a stated lumped model and its views).
+The amplifier rows of the table stay on the `not yet met` list until the amplifier exists.
 
 ## Set-up on a fresh machine: two commands
 
@@ -15,29 +16,69 @@ make        # installs the Python packages (venv), builds and signs off the defa
 make test   # what CI runs (.ci/run): flow + planted faults + pytest + the checker
 ```
 
-Needs the tools of this machine kind on PATH (ngspice, magic, klayout) and the kit
-at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `$PYTHON_EXE` must have the
-`klayout` module (for the kit's run_drc.py / run_lvs.py). Without the kit every
-kit-bound test and step says `nokit` and the rest still runs.
+`.ci/run` first runs `scripts/install.sh` (the machine's EDA tools; Debian packages
+for any that are missing), then `make test`. Needs ngspice, magic and klayout on
+PATH and the kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); `$PYTHON_EXE`
+must have the `klayout` module (for the kit's run_drc.py / run_lvs.py).
+
+- Without the kit, every kit-bound test and step says `nokit` and the rest runs.
+- CI expects the kit (`.ci/run` sets `ONRUNG_REQUIRE_KIT=1`): there a missing or
+  wrong `$PDK_ROOT` fails instead of passing as `nokit`. On a machine without the
+  kit: `ONRUNG_REQUIRE_KIT=0 bash .ci/run`.
+- An unset or empty `HOME` is fine: the Makefile, `bin/onrung` and every tool call
+  use `/tmp/onrung-home-<uid>` then (Magic segfaults in batch without a HOME).
+
+## The command line
+
+```sh
+bin/onrung spiral gds|cdl|spice|s2p --w W --s S --d D --nr N [--port-side south|north|east|west] \
+                  [--fmin HZ --fmax HZ --points N] -o FILE
+bin/onrung flow <step>            # a flow step, as the Makefile runs it
+```
+
+It runs in the project's venv and sets it up if needed. A geometry the kit rules
+forbid is a clear error (exit 2) and writes no file.
 
 ## Where things are
 
+One folder per cell (parameters and schematic templates, layout generator, bench);
+shared machinery apart.
+
 | concern | place |
 |---|---|
-| specification table (one) | `spec/onrung.yaml` (CACE-like rows; `not_yet_met` is the one list) |
+| specification table (one) | `spec/onrung.yaml`: rows, conditions (corners, supplies, bias, frequencies), `not_yet_met` (the one list) |
+| gain cell | `onrung/cells/gain_cell/`: `__init__.py` (parameters, netlists), `templates/`, `layout.py` (Magic Tcl), `build.py` (Magic run), `bench.py` |
+| spiral inductor | `onrung/cells/spiral/`: `params.py`, `geometry.py` (pure polygons), `layout.py` + `gds_writer.py` (KLayout Python), `signoff.py` (DRC/LVS sweep), `model.py` (lumped model), `numeric.py` (partial inductances), `views.py` (.s2p, SPICE), `report.py` |
+| studies (printed, not gated) | `onrung/studies/tsection_trend.py` |
 | hand analysis | `onrung/sizing.py`, written out in `docs/gain_cell_derivation.md` |
-| gain cell: parameters + schematic | `onrung/cells/gain_cell.py`, templates `onrung/templates/gain_cell.{spice,cdl}.j2` |
-| gain cell: layout | `onrung/layout/gain_cell.py` (parameters → Magic Tcl), driver `onrung/layout/build.py` |
-| gain cell: bench | `onrung/benches/gain_cell.py`, template `onrung/templates/gain_cell_ys.bench.j2` |
-| ngspice runner, corners | `onrung/sim.py` |
-| sign-off wrappers | `onrung/signoff/` (`drc.py`, `lvs.py`, `guard_ring.py`, `extract.py`, `pex_reduce.py`) |
+| ngspice runner | `onrung/sim.py` (corners come from the spec table) |
+| sign-off wrappers | `onrung/signoff/` (`drc.py`, `lvs.py` + `lvsdb_read.py`, `guard_ring.py`, `extract.py`, `pex_reduce.py`) |
+| gates (every pass/fail limit that is not a spec row) | `onrung/gates.py` |
 | flow steps | `onrung/flow.py` (`python -m onrung.flow <step>`), chained by the `Makefile` |
 | the checker | `onrung/checker.py` (`make check`) |
-| kit paths, `nokit` | `onrung/kit.py` |
+| kit paths, `nokit`, HOME | `onrung/kit.py` |
+| CLI | `bin/onrung`, `onrung/cli.py` |
+| docs | `docs/`: gain-cell derivation, extraction (and the `pre_layout` choice), spiral layout, spiral model, T-section trend |
 
-Make targets: `layout drc lvs guard extract sim mc sim-extracted faults check`.
-Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/faults/<fault>/…`;
-results: `build/results/`. Nothing in `build/` is committed.
+Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection faults check`.
+Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
+`build/faults/<fault>/…`, `build/studies/…`; results: `build/results/`. Nothing in
+`build/` is committed.
+
+## How a result is judged
+
+- Benches take every condition (corners, temperatures, supplies, bias, frequencies)
+  from the spec table; each result records the conditions it ran at, and the
+  checker compares them with the table again. A test reads every generated deck
+  back and compares it with the table.
+- NaN, inf or a missing figure fails; in a Monte Carlo run the failing sample is
+  named by its seed. A binding row nobody evaluated fails unless it is on `not_yet_met`.
+- LVS: the verdict comes from the .lvsdb alone (every pair an exact Match, pins and
+  labelled nets paired by the same name, MOS fingers per device equal to the CDL's
+  ng·m); the kit log is kept for the record only.
+- DRC: a crashed run (the kit deck segfaults now and then) is run again, up to twice;
+  it never reads as clean.
+- Every spec row and every gate has a test just past each limit (fails) and at it (passes).
 
 ## Planted faults (CI fails if one is not caught)
 
@@ -48,14 +89,20 @@ results: `build/results/`. Nothing in `build/` is committed.
 | `open` | the `mid` Metal3 band cut between the rows | LVS |
 | `spacing` | two Metal1 shapes 0.10 µm apart (M1.b) | DRC |
 | `no_ring` | guard ring left out | guard-ring check |
+| `pin_swap` | the `in` and `vcas` labels swapped in the layout | LVS (names from the lvsdb) |
+| `cdl_pin_swap` | `in` and `vcas` swapped on the CDL's devices | LVS (names from the lvsdb) |
+| `cdl_ng` | the CDL's ng halved (the kit deck does not compare ng) | LVS (our finger count) |
 
-Each fault is a generator parameter or a netlist built in its own run folder;
-no broken file is committed.
+pytest plants more: spiral CDL with d +10 % or a wrong nr (LVS), a TopMetal2 square
+just under TM2.b at a crossing (DRC), ring faults, a wrong CDL width, the model
+comparisons at ×2, ×½, a swapped port and nH taken as pH, a T-section bench with the
+wrong C. Each fault is a generator parameter or a netlist built in its own run
+folder; no broken file is committed.
 
 ## Notes
 
 - Python packages come from `requirements.txt` into a venv that `make setup` makes
-  outside the work tree, under `~/.cache/onrung/` (Python 3.11); all are served by
-  PyPI as named.
-- Extraction: see `docs/extraction.md` for what is extracted and how the
-  extracted netlist is re-simulated.
+  outside the work tree, under `$HOME/.cache/onrung/` (Python 3.11); all are served
+  by PyPI as named (scikit-rf and scipy were added for the spiral views).
+- Extraction: `docs/extraction.md`. Spiral layout: `docs/spiral_layout.md` (why
+  KLayout Python and not Magic). Spiral model: `docs/spiral_model.md`.

@@ -28,3 +28,38 @@ schematic) is made by `pex_reduce.py`:
 
 The flow checks that the extracted devices are the schematic's instances
 (w, ng), since the kit's LVS compares parallel devices merged.
+
+## `pre_layout` on the extracted netlist: 1, and why
+
+The kit's PSP model card has a switch `pre_layout` (default 1). With 1 it adds the
+gate-to-contact fringe capacitance (`cfrw`) and uses the drawn overlap length: the
+capacitance a layout will add *inside* the device. With 0 it leaves that fringe out,
+assuming the extractor will add it. Magic does not: its extraction models wiring
+(area, perimeter, sidewall and coupling between its own layers), not the fringe
+between a gate finger and the contacts and Metal1 strips of its own source/drain.
+
+So the signed-off extracted view is **merged devices, `pre_layout=1`**
+(`gain_cell_pex.spice`). The step also writes two comparison views, simulates
+them at tt and prints them beside the table (`make sim-extracted`, and the
+checker's "pre_layout study"); measured here, tt 27 °C:
+
+| extracted view | Cin (fF) | Cout (fF) |
+|---|---|---|
+| fingers merged per drawn instance, `pre_layout=1` (signed off) | 221.4 | 80.1 |
+| fingers merged, `pre_layout=0` | 147.7 | 62.6 |
+| one device per finger (as Magic writes them), `pre_layout=1` | 278.0 | 82.8 |
+| schematic (pre-layout), for reference | 213.0 | 70.8 |
+
+Reasons for the choice:
+
+- `pre_layout=0` drops 74 fF (a third) of the input capacitance that is physically
+  there and that Magic does not put back: it would size the gate line for a cell
+  far lighter than the one drawn.
+- `pre_layout=1` with Magic's capacitance is the schematic plus the wiring Magic
+  found (Cin +8 fF against the schematic, about the 10.8 fF Magic puts on the `in`
+  wiring): no sign of counting a fringe twice.
+- One device per finger charges each finger's edge components (and the RF gate
+  resistance) as if it were a separate transistor; the drawn instances share
+  source/drain strips, so that overstates Cin by ~57 fF. It also charges the
+  rfmode gate resistance per finger (see above), which flatters the input.
+  It still meets the Cin ceiling (286 fF), so the choice does not hide a miss.

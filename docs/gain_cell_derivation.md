@@ -70,8 +70,19 @@ Cout is read as Im(Y22)/ω at 5 GHz.
 ## How the bench biases the cell
 
 The amplifier biases each cell from a current mirror (KITNOTES: far steadier
-over Monte Carlo than a fixed gate voltage), so the bench does the same: a
-replica sg13_lv_nmos 1/12 the width of the gain device, fed with 9 mA/12,
-drives the gate through an ideal bias tee. Cascode gate and drain at 1.2 V.
+over Monte Carlo than a fixed gate voltage), so the bench does the same: the
+replica is one instance of the cascode (a CS device and a CG device, each the
+same w, l and ng as one of the cell's n_inst = 6 instances), fed with
+Iref = 9 mA / 6, and drives the gate through an ideal bias tee. Cascode gate
+and drain at 1.2 V. All of these values come from the spec table's
+`conditions.gain_cell`.
+
+Why a cascode replica: the first bench used a diode-connected replica (1/12 the
+width, ng 2). Its Vds was its Vgs, 0.73 V, while the cell's CS device sits at
+Vds = 0.41 V under the cascode; channel-length modulation and DIBL then put the
+cell 12 % below its target (7.94 mA for 9 mA at tt). Matching the replica's ng
+changed nothing (7.94 mA again); stacking the replica's CG device brings its CS
+device to the cell's Vds and the cell to 9.12 mA (tt), 9.08-9.22 mA over the
+five corners.
 The replica, the current source, bias tees, DC blocks and ports live in the
 bench only; the enable-and-bias cell will replace them.

@@ -1,0 +1,243 @@
+# Spiral inductor: lumped model, numerical inductance, views
+
+Code: `onrung/cells/spiral/model.py` (model), `numeric.py` (independent numerical inductance),
+`views.py` (Touchstone .s2p, ngspice subcircuit), `report.py` (table and checks),
+tests in `tests/test_spiral_model.py`. Model version string: `onrung-spiral-model 1.0`
+(written into every .s2p and subcircuit).
+
+The model is written from the drawn geometry `geometry.spiral(p)` (helper H1): its ordered
+straight runs from port LA to port LB (`segments`: layer, polygon, centre line a→b, width,
+kind lead / winding / crossover / crossunder) and its TopVia2 cuts.
+
+## Circuit
+
+```
+   LA o--+--[Rdc]--[R1||L1]--[R2||L2]-- ... --[Rk||Lk]--[Ls]--+--o LB
+         |                                                   |
+         +------------------------||-------------------------+     Cp
+         |                                                   |
+       CoxA                                                CoxB
+         |                                                   |
+     RsubA || CsubA                                     RsubB || CsubB
+         |                                                   |
+        sub                                                 sub
+```
+
+This is the π model of Yue and Wong (C. P. Yue, S. S. Wong, "On-chip spiral inductors with
+patterned ground shields for Si-based RF ICs", IEEE JSSC 33(5), 743–752, 1998; Fig. 2 and its
+element table; I could not check equation numbers against the paper here, so the sections
+below cite the paper and section instead). The changes from it are:
+(1) the series resistance's frequency dependence is a ladder of frequency-independent R‖L
+sections (the idea of Y. Cao et al., "Frequency-independent equivalent-circuit model for on-chip
+spiral inductors", IEEE JSSC 38(3), 419–426, 2003, and B. Kim, D. Neikirk, "Compact equivalent
+circuit model for the skin effect", IEEE MTT-S IMS 1996). Because of this the Python model and
+the SPICE subcircuit are the same R/L/C circuit, element for element.
+(2) each port has its own shunt, computed from its own half of the current path.
+
+All elements are frequency-independent, so the circuit is passive and causal by construction.
+
+### Figures (`figures(p, f)`)
+One-port at LA with LB and sub grounded: Z = 1/Y11, **L = Im Z / ω, R = Re Z, Q = Im Z / Re Z**.
+DC L = Ls + ΣLk (= the formula value), DC R = Rdc. **SRF** = the lowest frequency where Im(1/Y11)
+crosses zero (log scan 0.1 GHz – 2 THz, then bisection).
+
+## Stack: every number and where it comes from
+
+| quantity | value | source |
+|---|---|---|
+| TopMetal2 thickness, sheet R | 3.0 µm, 0.011 Ω/□ | `libs.tech/parasitics/itf/sg13g2_typ.itf`, `CONDUCTOR TopMetal2 {THICKNESS=3.0 … RPSQ=0.011}` |
+| TopMetal1 thickness, sheet R | 2.0 µm, 0.018 Ω/□ | same file, `CONDUCTOR TopMetal1` |
+| TopMetal2 bottom above silicon | 11.23 µm | ITF: sum of the dielectrics below TopMetal2: oxTopMetal1 4.8 + ox5 1.34 + ox4 1.03 + ox3 1.03 + ox2 1.03 + ox1 0.92 + dummyOx 0.64 + nitride 0.04 + fox 0.4 (a conductor sits inside the dielectric listed above it, which is how TopMetal1 top to TopMetal2 bottom comes out at 4.8 − 2.0 = 2.8 µm, KITNOTES' figure). Check: ε0·4.1/11.23 µm = 3.233 aF/µm², Magic's TopMetal2 area cap. |
+| TopMetal1 bottom above silicon | 6.43 µm | ITF, the same sum without oxTopMetal1; check: ε0·4.1/6.43 µm = 5.65 aF/µm² = Magic's 5.649 |
+| TopMetal1–TopMetal2 oxide | 2.8 µm | ITF oxTopMetal1 4.8 − TopMetal1 2.0 |
+| oxide εr | 4.1 | ITF `ER=4.1` (oxTopMetal2, oxTopMetal1, ox1…ox5) |
+| TopMetal2→substrate area / perimeter C | 3.233 aF/µm², 31.175 aF/µm | `libs.tech/magic/ihp-sg13g2-extract.tech`, nominal style, "# topmetal2" `defaultareacap`/`defaultperimeter` (lines 443–445) |
+| TopMetal1→substrate area / perimeter C | 5.649 aF/µm², 37.383 aF/µm | same file, "# topmetal1" |
+| TopVia2 resistance | 1.1 Ω per cut | ITF `VIA TopVia2 … RPV=1.1` |
+| substrate resistivity | 50 Ω·cm (σ = 2 S/m) | KITNOTES (process spec). The PDF `libs.doc/doc/SG13G2_os_process_spec.pdf` has no extractable text on this machine (no PDF tools), so I have not checked it there. IHP's openEMS stackups for SG13G2 use σ = 2 S/m, εr 11.9 (third-party reading, not cited as authority). |
+| silicon εr | 11.9 | standard value |
+
+KITNOTES' "TM2 bottom ~10.8 µm" leaves out the 0.4 µm field oxide (fox). Under an inductor there
+is no Activ (the cell draws Activ:nofill and PWell:block), so the field oxide is present and
+11.23 µm is the height. Magic's area capacitance agrees with 11.23 µm.
+
+## Inductance (`winding_L`, `_lead_inductance`)
+
+**Winding**: the current-sheet expression of S. S. Mohan, M. del Mar Hershenson, S. P. Boyd,
+T. H. Lee, "Simple accurate expressions for planar spiral inductances", IEEE JSSC 34(10),
+1419–1424, 1999 (current-sheet expression, octagon coefficients c1..c4 = 1.07, 2.29, 0, 0.19):
+
+  L = μ0 n² d_avg c1 / 2 · [ln(c2/ρ) + c3 ρ + c4 ρ²],  d_avg = (d_in + d_out)/2,
+  ρ = (d_out − d_in)/(d_out + d_in), n = nr, d_in = p.d, d_out = p.outer (across flats).
+
+Mohan's expressions assume a thin sheet of current. The numerical computation shows that for
+3 µm TopMetal2 this assumption overestimates L by up to +42 % (kit-minimum 1-turn: 36.4 pH at
+t → 0 against 24.9 pH at t = 3 µm, closed rings). **Thickness correction (my own, stated):**
+a w × t rectangle has the geometric mean distance of a flat strip of width w + t
+(Grover: GMD ≈ 0.2235 (w + t)). The formula is therefore evaluated on a sheet widened by t/2
+at both edges: d_in − t and d_out + t. On ideal concentric rings this brings the current-sheet
+formula within −1 % … +2.5 % of the numerical value from the kit minimum up to 270 µm, 1–3 turns.
+Without the correction the error is +5 % … +42 %. The modified Wheeler expression (eq. (1) of
+Mohan) is −12 % off for a large single turn even at t → 0, so the current-sheet form is used.
+
+**Leads** (the two TopMetal2 runs from the winding to the ports, ~33–37 µm long because the
+IND marker reaches 30 µm beyond the winding, as in the kit PCell): each lead's partial self
+inductance, L = μ0 l/(2π) [asinh(l/g) − √(1+(g/l)²) + g/l] with g = 0.2235 (w + t) (Grover,
+*Inductance Calculations*, 1946, ch. 2 eq. for parallel filaments with the GMD of the rectangle;
+Rosa 1908), plus 2 × the mutual inductance of the two antiparallel leads (the same expression
+with the centre distance; sign −). The mutual between leads and winding is neglected.
+
+**Leads are included in both the model and the numerical computation.** The cell's ports are at
+the lead ends, and at the kit minimum the leads carry 40 % of the inductance.
+
+DC L = winding + leads. The ladder's ΣLk is taken out of Ls, so the low-frequency L is exactly
+this value.
+
+## Series resistance (`skin_factor`, `fit_ladder`)
+
+DC: Rdc = Σ runs R□(layer) · (polygon area / w) + Σ via stacks 1.1 Ω / (cuts in the stack)
+(cuts closer than 3 µm form one stack).
+
+Frequency dependence, per run:
+
+  R(f)/Rdc = (1 + (f/f_δ)²)^(1/4),  f_δ = ρ / (π μ0 (A/P)²),  ρ = R□ · t,
+
+where A/P is the cross-section's area/perimeter. The high-frequency limit is the surface-resistance
+result R = ρ l / (P δ): current in a skin of depth δ around the whole perimeter. At low frequency
+the correction is 1 + O(f²), as the exact solution of any conductor is. The interpolation between
+the two limits is my own. For a 2 × 3 µm TopMetal2 bar f_δ = 23 GHz, and R rises by 4 % at 10 GHz
+and 41 % at 40 GHz.
+
+*Why not Yue–Wong's δ(1 − e^(−t/δ))?* That expression assumes current on one face only. For a
+2 × 3 µm bar it gives R ×3.4 at 10 GHz. Realized as a causal (R‖L) network, it also implies a
+low-frequency internal inductance of ~400 pH per ohm of Rdc, 20–40× the physical μ0/(8π) per
+length, so that series L would fall by tens of percent over frequency. The perimeter form above
+implies 8–26 pH/Ω, at or below the physical internal inductance.
+
+Ladder: 8 sections with corners f_k log-spaced over 1 GHz–3.2 THz. The non-negative R_k are
+fitted (scipy `nnls`) to the summed target R(f) over 10 MHz–200 GHz in relative error, and
+L_k = R_k/(2π f_k). Fit error < 0.5 % for every sweep geometry (`info["ladder_fit_max_rel_err"]`).
+
+**Neglected**: current crowding / proximity between turns (Kuhn & Ibrahim, IEEE T-MTT 49(1),
+2001), which raises R of multi-turn spirals above ~5–10 GHz, so the model's Q there is optimistic.
+Also neglected: eddy currents in the 50 Ω·cm substrate, and via inductance (< 1 pH).
+
+## Capacitances
+
+**Cp (LA–LB)**: energy method with a voltage that falls linearly along the path
+(A. Zolfaghari, A. Chan, B. Razavi, "Stacked inductors and transformers in CMOS technology",
+IEEE JSSC 36(4), 620–628, 2001, sec. III):
+Cp = Σ pairs C_ij (Δs_ij / S)², where Δs is the path distance between the two conductors and S
+the total path length. The pairs are:
+(a) TopMetal1 crossunder under TopMetal2 (drawn overlap area, polygon clipping), with
+C = ε0 4.1 A / 2.8 µm. This is Yue–Wong's underpass term n w² εox / t_ox,M1-M2, taken from the
+drawn overlaps and weighted by potential difference.
+(b) neighbouring parallel runs on one layer (edge gap ≤ 1.5 × the smallest gap, drawn overlap
+length), with the sidewall parallel plate C = ε0 4.1 t l / gap. Magic's TopMetal2 sidewall entry,
+227.3/(gap + 1.893) aF/µm, gives +10 % at 2.1 µm. Fringe is neglected.
+
+**CoxA, CoxB**: the current path is cut at half its length. Port LA's shunt takes the runs (or the
+parts of runs) of the first half, LB's the second half. Cox = Σ (area · C_area + perimeter ·
+C_perim) with Magic's per-layer coefficients (table above). This is Yue–Wong's Cox = ½ l w εox/tox
+with the fringe and the layer heights added.
+
+**Rsub, Csub per port**: the half's metal area A is taken as a disk of the same area,
+radius a = √(A/π), on a half-space of silicon. Spreading resistance Rsub = ρ/(4a) (Holm,
+*Electric Contacts*, the constriction resistance of a disk). Csub = 4 ε0 εSi a (the same field
+problem, so Rsub·Csub = ρ ε, the dielectric relaxation time, 53 ps → 3 GHz corner). As a check,
+a thin ring of the same mean radius gives Rsub within ~35 %. Yue and Wong fit Csub and Gsub per
+area from measurements; here they come from geometry, which is a stated approximation.
+
+**Port asymmetry.** The TopMetal1 crossunder is lower than TopMetal2 (6.43 against 11.23 µm), so
+it has more oxide capacitance. The half of the path that holds it therefore gets the larger Cox.
+- nr = 2 (and 4): the crossunder is on the LB half, so CoxB > CoxA (e.g. 30.72 vs 29.19 fF for
+  w6 s2.5 d64 n2). A port swap is visible: max |S11 − S22| ≈ 2e-3, and the tests use this
+  geometry.
+- nr = 1 (no crossunder) and nr = 3 (one crossunder in each half): **exactly symmetric**, so a
+  port swap cannot be seen. The test checks that the model's shunts are equal there.
+
+## Numerical inductance (`numeric.py`): the independent check
+
+The input is only the drawn polygons, with nothing from the formula. Every run becomes a
+rectangular bar: axis along a→b, width = the polygon's extent across the axis, length =
+area / width centred on the centroid, thickness and height from the layer. The bar is split into
+nw × 3 sub-bars of about square section (≤ 12 across the width), each carrying 1/N of the
+current (DC, uniform).
+- parallel filaments: Neumann's double integral in closed form,
+  M = μ0/4π [G(b2−a1) − G(b2−b1) + G(a2−b1) − G(a2−a1)], G(z) = z asinh(z/d) − √(z²+d²)
+  (Grover ch. 2; C. R. Paul, *Inductance: Loop and Partial*, 2010, ch. 5);
+- non-parallel filaments (45°, 135° and the 45° crossovers): M = μ0/4π (u1·u2) ∫∫ dl1 dl2/r, with
+  the inner integral in closed form, ln((|P−B| + (B−P)·u2)/(|P−A| + (A−P)·u2)), and the outer by
+  composite 8-point Gauss–Legendre on 12 panels graded towards both ends; perpendicular runs give 0;
+- sub-bar self term: Grover's GMD formula, g = 0.2235 (w/nw + t/nt);
+- bars further apart than 8 × their largest cross-section dimension: centre filaments only;
+- L = Σ_i Σ_j M_ij over all runs (A. E. Ruehli, "Inductance calculations in a complex integrated
+  circuit environment", IBM J. Res. Dev. 16(5), 470–481, 1972). Vias (vertical) are left out.
+
+Validation (tests): square loops against Rosa/Grover, (2μ0a/π)[ln(a/g) − 0.774], within 1 %;
+the quadrature against the closed form; rotation invariance. The result moved < 0.1 % from 3 to 6
+filaments across the thickness.
+
+## Checks (`report.py`; tests show each failing at a planted fault and passing at its limit)
+
+| check | limit | result on the sweep |
+|---|---|---|
+| model DC L vs numerical L (leads included in both) | ±10 % | worst +4.3 % (1-turn w8 d84) |
+| thin-sheet winding L of the kit default vs the kit's lEstim 33.303 pH | ±10 % | 35.24 pH, +5.8 % |
+| model metal DC R vs drawn centre-line length × R□ / w | ±5 % | worst +1.8 % |
+| .s2p read back by scikit-rf vs `s_params` | max abs ΔS ≤ 1e-6 | ~7e-14 |
+| ngspice `.sp` of the subcircuit vs `s_params` (kit) | max abs ΔS ≤ 1e-6 | ~5e-13 |
+| port asymmetry follows the drawn TopMetal1 | sign / equality | pass |
+
+Planted faults shown failing: L ×2, ×½, ×1000 (nH taken as pH) and ×1/1000; R ×2, ×½, ×1000;
+S11↔S22 in the .s2p; LA↔LB in the model (swapped shunts); a subcircuit written with L in nH read
+as pH; NaN / inf / missing / non-positive values; shape mismatch.
+
+**The kit's estimate.** `lEstim` in `libs.tech/klayout/python/sg13g2_pycell_lib/ihp/inductors_code.py`
+is a fixed default string, '33.303pH' (rEstim '577.7m') for inductor2. The PCell computes no
+inductance. It is **not** the modified Wheeler octagon value: that is 35.15 pH (+5.5 %), the
+current-sheet value is 35.24 pH, and Mohan's monomial gives 31.0 pH. So the KITNOTES remark
+"33.303 pH … the modified-Wheeler octagon value" does not hold exactly. The estimate's source is
+unknown, and it is closest to a thin-sheet winding-only value. The comparison is therefore made
+like for like: the model's winding formula at t → 0, with leads excluded, against lEstim. For the
+real cell the model gives 40.5 pH: winding 24.6 pH at 3 µm thickness (the numerical ring gives
+22.3 pH for the same open ring) plus leads 15.9 pH. The numerical value is 40.0 pH. Kit rEstim
+0.578 Ω against the model's Rdc of 0.657 Ω for our leads (kit leads are ~33 µm; ours 33–37 µm).
+
+## Sweep (H1's `signoff.SWEEP`; regenerate with `python -m onrung.cells.spiral.report`)
+
+| cell | outer µm | L_dc pH | L pH 2/5/10 GHz | R Ω 2/5/10 GHz | Q 2/5/10 GHz | SRF GHz | L numerical pH | model/num |
+|---|---|---|---|---|---|---|---|---|
+| spiral_w2p00_s2p10_d15p48_n1_S | 19.5 | 40.5 | 40.5 / 40.5 / 40.4 | 0.658 / 0.665 / 0.687 | 0.8 / 1.9 / 3.7 | 506.3 | 40.0 | +1.4% |
+| spiral_w5p00_s2p10_d40p00_n1_W | 50.0 | 94.4 | 94.4 / 94.1 / 93.7 | 0.469 / 0.495 / 0.562 | 2.5 / 6.0 / 10.5 | 241.5 | 90.7 | +4.1% |
+| spiral_w8p00_s2p10_d84p00_n1_N | 100.0 | 200.2 | 200.1 / 199.8 / 199.6 | 0.515 / 0.564 / 0.686 | 4.9 / 11.1 / 18.3 | 129.4 | 192.0 | +4.3% |
+| spiral_w2p00_s2p10_d25p84_n2_E | 38.0 | 196.2 | 196.1 / 196.2 / 196.6 | 3.789 / 3.811 / 3.889 | 0.7 / 1.6 / 3.2 | 163.7 | 191.6 | +2.4% |
+| spiral_w6p00_s2p50_d64p00_n2_S | 93.0 | 511.4 | 511.6 / 513.1 / 519.9 | 1.511 / 1.622 / 1.948 | 4.3 / 9.9 / 16.8 | 68.2 | 505.2 | +1.2% |
+| spiral_w3p00_s2p10_d58p61_n3_W | 85.0 | 1027.5 | 1027.8 / 1038.9 / 1081.2 | 7.429 / 7.757 / 8.994 | 1.7 / 4.2 / 7.6 | 43.4 | 1005.9 | +2.2% |
+| spiral_w25p00_s2p10_d216p00_n2_E | 320.2 | 1763.0 | 1786.7 / 1904.1 / 2492.6 | 1.205 / 2.886 / 13.892 | 18.6 / 20.7 / 11.3 | 18.3 | 1731.6 | +1.8% |
+
+Element values:
+
+| cell | R_dc Ω (metal + vias) | drawn R Ω | Cp fF | CoxA / CoxB fF | RsubA kΩ | CsubA fF | ΣLk pH | winding / leads pH |
+|---|---|---|---|---|---|---|---|---|
+| spiral_w2p00_s2p10_d15p48_n1_S | 0.657 (0.657 + 0.000) | 0.657 | 0.90 | 4.89 / 4.89 | 20.27 | 2.60 | 7.1 | 24.6 / 15.9 |
+| spiral_w5p00_s2p10_d40p00_n1_W | 0.463 (0.463 + 0.000) | 0.463 | 1.30 | 10.22 / 10.22 | 9.65 | 5.46 | 5.9 | 77.5 / 16.9 |
+| spiral_w8p00_s2p10_d84p00_n1_N | 0.504 (0.504 + 0.000) | 0.504 | 1.64 | 19.27 / 19.27 | 5.79 | 9.10 | 8.7 | 182.8 / 17.4 |
+| spiral_w2p00_s2p10_d25p84_n2_E | 3.785 (1.585 + 2.200) | 1.557 | 1.99 | 11.26 / 11.75 | 13.23 | 3.98 | 16.9 | 180.3 / 15.9 |
+| spiral_w6p00_s2p50_d64p00_n2_S | 1.488 (1.121 + 0.367) | 1.103 | 3.39 | 29.19 / 30.72 | 5.24 | 10.06 | 15.7 | 493.7 / 17.7 |
+| spiral_w3p00_s2p10_d58p61_n3_W | 7.368 (2.968 + 4.400) | 2.930 | 6.62 | 32.88 / 32.88 | 6.43 | 8.19 | 24.2 | 1011.2 / 16.4 |
+| spiral_w25p00_s2p10_d216p00_n2_E | 0.930 (0.838 + 0.092) | 0.834 | 13.55 | 153.69 / 161.89 | 1.45 | 36.34 | 22.8 | 1743.9 / 19.1 |
+
+Observations. For w ≤ 3 µm a crossunder's TopVia2 landing holds a single cut (1.1 Ω), so the vias
+dominate Rdc (w2 n2: 2.2 of 3.8 Ω; w3 n3: 4.4 of 7.4 Ω). The ~17 pH of the 30 µm leads sets the
+smallest inductance: one turn at w = 6 µm cannot go below 80 pH, and at w = 3 µm not below 49 pH.
+
+## `design_for(L_pH, w=6, s=2.1, nr=1)`
+Bisection on d, on the 0.01 µm grid, between the rules' minimum (`params.min_d`) and the outer
+limit (`params.OUTER_MAX`), for the model's DC inductance. It raises `ModelError` when the target
+is out of reach for that w, s, nr.
+
+## Validity
+The model is lumped. Take it as valid up to about SRF/2, and below the frequency where the path
+length reaches λ/10 in the oxide (~1 mm path at 30 GHz). The largest sweep spirals pass that
+frequency before 40 GHz, and above it their .s2p are extrapolations.
