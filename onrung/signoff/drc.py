@@ -5,9 +5,10 @@ log must carry the deck's own verdict (a clean line or a "Violated rules" line).
 A missing database, an unexpected exit status (signals, e.g. the segfault seen
 once) or no verdict is a crash: :class:`DrcCrash`, never a pass.
 
-KLayout's deck segfaults now and then (exit 11 inside run_drc.py, seen here on
-about one run in fifty); a crashed run is not a verdict, so the deck is run again,
-up to ``retries`` more times, and the number of attempts is kept with the result.
+KLayout's deck segfaults now and then (exit 11 of klayout inside run_drc.py; seen
+here once in the eight DRC runs of one CI run, on the gain cell's second size).
+A crashed run is not a verdict, so the deck is run again, up to ``retries`` more
+times, and the number of attempts is kept with the result.
 The verdict is the ``drc.violations`` gate (onrung.gates): zero markers.
 """
 from __future__ import annotations
