@@ -37,9 +37,6 @@ def required_signoff(faults: bool = True) -> list[str]:
     return req
 
 
-REQUIRED_SIGNOFF = GAIN_CELL_SIGNOFF + FAULT_SIGNOFF
-
-
 
 def _value(row, rec):
     """(value, note) of one record for one row.  MC records give the worst sample; a
@@ -88,13 +85,13 @@ def conditions_differ(spec: spec_mod.Spec, row, rec) -> list[str]:
 
 
 def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = None, out=sys.stdout,
-          required_signoff=None, nokit: bool = False):
+          required=None, nokit: bool = False):
     """Print the table; return the names of what fails CI.
 
     ``nokit``: the kit is missing, so nothing kit-bound was measured; such rows and
     steps are printed as ``nokit`` and do not fail (the machine proves nothing)."""
-    if required_signoff is None:
-        required_signoff = REQUIRED_SIGNOFF
+    if required is None:
+        required = required_signoff()
     lines, unmet, fails = [], [], []
     hdr = f"{'row':26s} {'view':10s} {'corner':7s} {'value':>10s} {'limit':>18s}  result"
     print(hdr, file=out)
@@ -144,7 +141,7 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
     if signoff is not None:
         print("sign-off and planted faults", file=out)
         by = {s["step"]: s for s in signoff}
-        for name in list(required_signoff) + sorted(set(by) - set(required_signoff)):
+        for name in list(required) + sorted(set(by) - set(required)):
             s = by.get(name, {"step": name, "result": "nokit" if nokit else "MISSING",
                               "detail": "not run", "seconds": 0})
             print(f"  {name:32s} {s['result']:8s} {s.get('seconds', 0):7.1f} s  {s.get('detail', '')}",
@@ -214,7 +211,7 @@ def main(argv=None) -> int:
     if nokit:
         print(f"nokit: {kit.kit_dir()} not found: no sign-off step or bench ran; "
               "this run checks the table only\n")
-    fails = check(spec, recs, signoff_records(a.results), required_signoff=required, nokit=nokit)
+    fails = check(spec, recs, signoff_records(a.results), required=required, nokit=nokit)
     print_studies([r for r in recs if r["block"] == "study"])
     if fails:
         print(f"\nCHECK FAILED: {', '.join(fails)}")

@@ -130,7 +130,7 @@ def test_binding_row_not_evaluated_fails(tmp_path):
 
 def _signoff(**over):
     return [{"step": s, "result": over.get(s, "pass"), "detail": "", "seconds": 1.0}
-            for s in checker.REQUIRED_SIGNOFF if over.get(s) != "absent"]
+            for s in checker.required_signoff() if over.get(s) != "absent"]
 
 
 def test_all_signoff_passed():

@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from onrung import kit
+from tests.conftest import require_kit
 from onrung.cells.gain_cell import CELL, GainCellParams
 from onrung.cells.gain_cell.layout import FAULTS, magic_tcl, plan
 
@@ -18,12 +18,7 @@ P = GainCellParams()
 
 
 def _need_kit():
-    try:
-        kit.require("magic", "klayout-python")
-    except kit.NoKit as e:
-        if kit.kit_required():
-            pytest.fail(f"{e} (ONRUNG_REQUIRE_KIT=1: the kit is expected on this machine)")
-        pytest.skip(str(e) if str(e).startswith("nokit") else f"nokit: {e}")
+    require_kit("magic", "klayout-python")
 
 
 # ---------------------------------------------------------------- no kit needed

@@ -235,7 +235,7 @@ def test_design_for_hits_target():
 
 # ---------------------------------------------------------------- views
 def test_s2p_reads_back_with_skrf(tmp_path):
-    skrf = pytest.importorskip("skrf")
+    import skrf
     path = V.write_s2p(ASYM, tmp_path / "a.s2p", 0.1e9, 40e9, 120)
     nw = skrf.Network(str(path))
     assert nw.z0[0, 0] == pytest.approx(50)

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.conftest import require_kit
+
 from onrung import kit
 from onrung.cells.spiral import spiral
 from onrung.cells.spiral.layout import cdl, gds_spec, write_spec
@@ -24,12 +26,7 @@ PL = SWEEP[4]                 # 2 turns, port side south: the planted cases use 
 
 
 def _kit_or_skip():
-    try:
-        kit.require("klayout-python")
-    except kit.NoKit as e:
-        if kit.kit_required():
-            pytest.fail(f"{e} (ONRUNG_REQUIRE_KIT=1: the kit is expected on this machine)")
-        pytest.skip(str(e) if str(e).startswith("nokit") else f"nokit: {e}")
+    require_kit("klayout-python")
 
 
 def _planted_gds(gap_um: float, path: Path) -> Path:

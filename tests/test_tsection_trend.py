@@ -8,6 +8,8 @@ import sys
 import numpy as np
 import pytest
 
+from tests.conftest import require_kit
+
 from onrung.studies import tsection_trend as tt
 
 COARSE = tuple(range(100, 301, 20))
@@ -15,11 +17,7 @@ COARSE = tuple(range(100, 301, 20))
 
 @pytest.fixture(scope="module")
 def ideal_sweep(tmp_path_factory):
-    from onrung import kit
-    try:
-        kit.require("ngspice")
-    except kit.NoKit as e:
-        pytest.skip(str(e))
+    require_kit("ngspice")
     return tt.sweep("ideal", tt.L_SWEEP_PH, root=tmp_path_factory.mktemp("ts"))
 
 
@@ -100,19 +98,8 @@ def test_hand_analysis_values(hand):
     assert tt.hand_analysis(c_f=160e-15, l_range=(100, 500))["eq5"]["lo"]["L_pH"] > 300
 
 
-def test_spiral_placeholder_raises_clearly(monkeypatch):
-    tt.spiral_subckt.cache_clear()
-    monkeypatch.setitem(sys.modules, "onrung.cells.spiral.model", None)
-    with pytest.raises(tt.SpiralModelMissing, match="design_for"):
-        tt.render_deck(200, "spiral")
-    tt.spiral_subckt.cache_clear()
-
-
 def test_spiral_deck_uses_eight_spirals_with_sub_grounded():
-    try:
-        deck = tt.render_deck(240, "spiral")
-    except tt.SpiralModelMissing as e:
-        pytest.skip(f"spiral model not there yet: {e}")
+    deck = tt.render_deck(240, "spiral")
     _, name = tt.spiral_subckt(120.0)
     inst = [l.split() for l in deck.splitlines() if l.startswith("X")]
     assert len(inst) == 8 and all(i[3] == "0" and i[4] == name for i in inst)
@@ -123,10 +110,7 @@ def test_spiral_deck_uses_eight_spirals_with_sub_grounded():
 
 
 def test_spiral_fallback_and_unrealizable(need_kit, tmp_path):
-    try:
-        from onrung.cells.spiral.model import ModelError, design_for
-    except ImportError as e:
-        pytest.skip(f"spiral model not there yet: {e}")
+    from onrung.cells.spiral.model import ModelError, design_for
     tt.spiral_subckt.cache_clear()
     with pytest.raises(ModelError):
         tt.spiral_subckt(5.0)         # far below the smallest spiral the rules allow

@@ -62,10 +62,6 @@ OUT_DIR = STUDY_BUILD / "tsection"
 DOC = REPO / "docs" / "tsection_trend.md"
 
 
-class SpiralModelMissing(RuntimeError):
-    """The spiral model (onrung.cells.spiral.model / .views, helper H2) is not there yet."""
-
-
 @dataclass(frozen=True)
 class Ladder:
     """The chain under test.  ``half`` is the series element as a fraction of L
@@ -91,34 +87,25 @@ SPIRAL_FALLBACK: tuple[dict, ...] = ({}, dict(w=6.0, nr=1), dict(w=4.0, nr=1),
 def spiral_subckt(l_ph: float) -> tuple[str, str]:
     """(subckt text, subckt name) of one spiral designed for ``l_ph`` pH, pins LA LB sub.
 
-    Uses helper H2's ``design_for`` with its default geometry (w=6, nr=2); when the rules
+    Uses the spiral model's ``design_for`` with its default geometry; when the rules
     allow no such spiral (ModelError: too small) it falls back, in order, to one turn at
     w = 6, 4, 3, 2 um (:data:`SPIRAL_FALLBACK`; the widest that fits keeps R lowest).  Below
     the smallest allowed spiral (~53 pH) the ModelError propagates (the row becomes NaN).
-    PLACEHOLDER path: while onrung/cells/spiral/{model,views,params}.py are not all there it
-    raises :class:`SpiralModelMissing` with a clear message."""
-    try:
-        from onrung.cells.spiral.model import ModelError, design_for
-        from onrung.cells.spiral.views import spice_subckt
-    except ImportError as e:   # PLACEHOLDER path: the spiral model is not written yet
-        raise SpiralModelMissing(
-            "spiral variant needs onrung.cells.spiral.model.design_for and "
-            f"onrung.cells.spiral.views.spice_subckt (helper H2); import failed: {e}") from e
-    try:
-        p = None
-        for kw in SPIRAL_FALLBACK:
-            try:
-                p = design_for(l_ph, **kw)
-                break
-            except ModelError:
-                if kw is SPIRAL_FALLBACK[-1]:
-                    raise
-    except ImportError as e:   # design_for imports onrung.cells.spiral.params lazily
-        raise SpiralModelMissing(f"spiral design_for({l_ph:g}) could not import: {e}") from e
+    """
+    from onrung.cells.spiral.model import ModelError, design_for
+    from onrung.cells.spiral.views import spice_subckt
+    p = None
+    for kw in SPIRAL_FALLBACK:
+        try:
+            p = design_for(l_ph, **kw)
+            break
+        except ModelError:
+            if kw is SPIRAL_FALLBACK[-1]:
+                raise
     text = spice_subckt(p)
     m = re.search(r"^\s*\.subckt\s+(\S+)", text, re.I | re.M)
     if not m:
-        raise SpiralModelMissing(f"spice_subckt() returned no .subckt line for L={l_ph} pH")
+        raise ValueError(f"spice_subckt() returned no .subckt line for L={l_ph} pH")
     return text, m.group(1)
 
 
@@ -162,8 +149,6 @@ def sweep(variant: str = "ideal", l_list=L_SWEEP_PH, ladder: Ladder = Ladder(),
         try:
             jobs.append((render_deck(l, variant, ladder), run_dir(variant, l, root)))
             ran.append(l)
-        except SpiralModelMissing:
-            raise
         except (ValueError, RuntimeError) as e:   # e.g. the spiral rules allow no such L/2
             errors[l] = f"{type(e).__name__}: {e}"
     runs = sim.run_many(jobs)
@@ -310,11 +295,7 @@ def study(variants=VARIANTS, l_list=L_SWEEP_PH, root: Path = OUT_DIR,
                              "bands_GHz": {b: [v / 1e9 for v in BANDS[b]] for b in BANDS}},
                   "paper": PAPER, "hand": hand, "variants": {}}
     for v in variants:
-        try:
-            sw = sweep(v, l_list, ladder, root)
-        except SpiralModelMissing as e:
-            summ["variants"][v] = {"status": "missing", "error": str(e)}
-            continue
+        sw = sweep(v, l_list, ladder, root)
         # rows with an explicit design error (an L/2 the spiral rules cannot draw) are
         # listed, not ranked; any other NaN stays in and fails best_of / the check
         real = [r for r in sw["rows"] if "error" not in r]

@@ -1,7 +1,7 @@
 """Onrung spiral inductor: parameters, geometry, layout (GDS/CDL), sign-off, model and views.
 
-H1 (layout) owns params.py, geometry.py, layout.py, signoff.py; H2 owns model.py, numeric.py,
-views.py.  Import the heavy parts from their modules; this package re-exports the basics.
+Layout side: params.py, geometry.py, layout.py (+ gds_writer.py), signoff.py; model side:
+model.py, numeric.py, views.py, report.py.  This package re-exports the basics.
 """
 from onrung.cells.spiral.params import SpiralParams, SpiralRuleError, min_d  # noqa: F401
 from onrung.cells.spiral.geometry import Geometry, Segment, spiral  # noqa: F401
