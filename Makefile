@@ -15,9 +15,12 @@ VENV   ?= $(HOME)/.cache/onrung/venv-$(shell printf '%s' "$(CURDIR)" | sha1sum |
 PY     := $(VENV)/bin/python
 FLOW   := $(PY) -m onrung.flow
 NPROC  := $(shell nproc 2>/dev/null || echo 2)
-FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng
+FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng \
+          term_narrow term_short pad_no_dfpad \
+          bias_enable_half bias_ratio bias_short bias_spacing bias_no_ring bias_half_enable
 
 .PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection \
+        termination pad bias-sim bias-mc bias-layout \
         check test clean $(addprefix fault-,$(FAULTS))
 
 all: setup
@@ -34,15 +37,15 @@ $(VENV)/.installed: requirements.txt
 
 # --- the flow (each step: python -m onrung.flow <step>)
 flow: signoff sims faults
-signoff: drc lvs guard extract spiral
-sims: sim mc sim-extracted spiral-model tsection
+signoff: drc lvs guard extract spiral termination pad bias-layout
+sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc
 faults: $(addprefix fault-,$(FAULTS))
 
 layout: setup
 	$(FLOW) layout
 drc lvs guard extract: layout
 	$(FLOW) $@
-sim mc spiral spiral-model tsection: setup
+sim mc spiral spiral-model tsection termination pad bias-sim bias-mc bias-layout: setup
 	$(FLOW) $@
 sim-extracted: extract
 	$(FLOW) $@

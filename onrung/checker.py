@@ -24,9 +24,15 @@ FAULT_SIGNOFF = [f"gain_cell fault {f} caught" for f in (
 
 
 def required_signoff(faults: bool = True) -> list[str]:
-    """Every sign-off step the check needs: the gain cell's, its planted faults, and the
-    spiral family's (one per geometry of the sweep, one per model comparison)."""
+    """Every sign-off step the check needs: the gain cell's, its planted faults, the
+    spiral family's (one per geometry of the sweep, one per model comparison), and those
+    of the terminations, the pads and the enable-and-bias cell (their step modules)."""
     req = GAIN_CELL_SIGNOFF + (FAULT_SIGNOFF if faults else [])
+    from onrung.cells.bias import steps as bias
+    from onrung.cells.pad import steps as pad
+    from onrung.cells.termination import steps as term
+    for mod in (term, pad, bias):
+        req += mod.required(faults)
     try:
         from onrung.cells.spiral import report, signoff as ss
         req += ["spiral sweep finished", "spiral model finished"]
@@ -55,14 +61,20 @@ def _value(row, rec):
     return v, ("" if v is not None else "figure missing")
 
 
+#: block-condition keys that describe which runs exist, not what a run applies
+RUN_KEYS = ("corners", "views", "mc")
+
+
 def expected_conditions(spec: spec_mod.Spec, row, corner: str) -> dict:
-    """What a run for ``row`` at ``corner`` must have been measured at (from the table)."""
+    """What a run for ``row`` at ``corner`` must have been measured at (from the table):
+    the corner's definition, every scalar condition of the row's block (supplies, bias,
+    impedances, resistor values, ...) and the row's own frequency."""
     bc = spec.block_conditions(row.block)
     base = corner[3:] if corner.startswith("mc_") else corner
     exp = {"corner": spec.corners().get(base)}
-    for k in ("vdd_V", "vcas_V", "z0_ohm"):
-        if k in bc:
-            exp[k] = bc[k]
+    for k, v in bc.items():
+        if k not in RUN_KEYS and isinstance(v, (int, float, str)) and not isinstance(v, bool):
+            exp[k] = v
     if "f_GHz" in row.conditions and not isinstance(row.conditions["f_GHz"], list):
         exp[f"f_{row.figure}_GHz"] = row.conditions["f_GHz"]
     return exp

@@ -2,37 +2,83 @@
 
     onrung spiral gds|cdl|spice|s2p --w W --s S --d D --nr N [--port-side SIDE]
                   [--fmin HZ --fmax HZ --points N] -o FILE
+    onrung termination gds|cdl|spice --r OHMS [--f-lo GHZ] -o FILE
+    onrung bias gds|cdl|spice [--<parameter> V ...] -o FILE
+    onrung pad gds|cdl|spice --kind gsg|dc [--size --inset --pitch --feed-w --feed-len
+                  --label --corner] -o FILE
+    onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
     onrung flow <step> [...]
 
 Every output is written to a temporary file beside FILE and moved into place only
-when it is complete, so a geometry the kit rules forbid (or any other error) gives a
-clear message, exit status 2, and no file.
+when it is complete (:func:`write_view`), so a value the cell does not support, a
+geometry the kit rules forbid, or any other error gives a clear message, exit status
+2, and no file.
 """
 from __future__ import annotations
 
 import argparse
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
 
 
-def _spiral(a) -> int:
-    from onrung.cells.spiral import SpiralParams, SpiralRuleError
-    try:
-        p = SpiralParams(w=a.w, s=a.s, d=a.d, nr=a.nr, port_side=a.port_side)
-    except (SpiralRuleError, ValueError) as e:
-        print(f"onrung spiral: error: {e}; no file written", file=sys.stderr)
-        return 2
-    out = Path(a.output)
+def write_view(prog: str, out, write, describe: str) -> int:
+    """Call ``write(tmp_path)`` and move the file to ``out`` when complete; 0, or 2 with a
+    message on stderr and no file left behind."""
+    out = Path(out)
     if not out.parent.is_dir():
-        print(f"onrung spiral: error: folder {out.parent} does not exist; no file written",
-              file=sys.stderr)
+        print(f"{prog}: error: folder {out.parent} does not exist; no file written", file=sys.stderr)
         return 2
     fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
     os.close(fd)
     tmp = Path(tmp)
     try:
+        write(tmp)
+        if not tmp.is_file() or tmp.stat().st_size == 0:
+            raise RuntimeError("the writer produced nothing")
+        mask = os.umask(0)
+        os.umask(mask)
+        os.chmod(tmp, 0o666 & ~mask)            # mkstemp makes it 0600
+        tmp.replace(out)
+    except Exception as e:          # a clear error, and no (partial) file left behind
+        tmp.unlink(missing_ok=True)
+        Path(str(tmp) + ".tmp").unlink(missing_ok=True)
+        print(f"{prog}: error: {e}; no file written", file=sys.stderr)
+        return 2
+    print(f"{out}: {describe}")
+    return 0
+
+
+def _refuse(prog: str, e: Exception) -> int:
+    print(f"{prog}: error: {e}; no file written", file=sys.stderr)
+    return 2
+
+
+def _magic_gds(build, tmp: Path) -> None:
+    """Run a Magic build (``build(run_dir) -> LayoutRun``) in a scratch folder, copy its GDS."""
+    run = Path(tempfile.mkdtemp(prefix="onrung-gds-"))
+    try:
+        lay = build(run)
+        shutil.copyfile(lay.gds, tmp)
+    finally:
+        shutil.rmtree(run, ignore_errors=True)
+
+
+# ------------------------------------------------------------------ spiral
+def _spiral(a) -> int:
+    from onrung.cells.spiral import SpiralParams, SpiralRuleError
+    prog = "onrung spiral"
+    try:
+        p = SpiralParams(w=a.w, s=a.s, d=a.d, nr=a.nr, port_side=a.port_side)
+        if a.view == "s2p" and (not (0 < a.fmin < a.fmax) or a.points < 2):
+            raise ValueError(f"need 0 < fmin < fmax and points >= 2 (got {a.fmin}, {a.fmax}, "
+                             f"{a.points})")
+    except (SpiralRuleError, ValueError) as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
         if a.view == "gds":
             from onrung.cells.spiral.layout import write_gds
             write_gds(p, tmp)
@@ -42,20 +88,110 @@ def _spiral(a) -> int:
         elif a.view == "spice":
             from onrung.cells.spiral.views import spice_subckt
             tmp.write_text(spice_subckt(p))
-        elif a.view == "s2p":
+        else:
             from onrung.cells.spiral.views import write_s2p
-            if not (0 < a.fmin < a.fmax) or a.points < 2:
-                raise ValueError(f"need 0 < fmin < fmax and points >= 2 (got {a.fmin}, {a.fmax}, {a.points})")
             write_s2p(p, tmp, fmin=a.fmin, fmax=a.fmax, points=a.points)
-        if not tmp.is_file() or tmp.stat().st_size == 0:
-            raise RuntimeError(f"{a.view} writer produced nothing")
-        tmp.replace(out)
-    except Exception as e:       # a clear error, and no (partial) file left behind
-        tmp.unlink(missing_ok=True)
-        print(f"onrung spiral: error: {e}; no file written", file=sys.stderr)
-        return 2
-    print(f"{out}: {a.view} of {p.cell_name} (outer {p.outer:.2f} um)")
-    return 0
+    return write_view(prog, a.output, write, f"{a.view} of {p.cell_name} (outer {p.outer:.2f} um)")
+
+
+# ------------------------------------------------------------------ termination
+def _termination(a) -> int:
+    from onrung.cells import termination as T
+    prog = "onrung termination"
+    try:
+        p = T.TerminationParams(r_ohm=a.r, f_lo_GHz=a.f_lo)
+    except (T.TerminationError, ValueError) as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
+        if a.view == "gds":
+            from onrung.cells.termination.steps import build_gds
+            _magic_gds(lambda run: build_gds(p, run), tmp)
+        else:
+            tmp.write_text(T.spice_subckt(p) if a.view == "spice" else T.cdl_subckt(p))
+    return write_view(prog, a.output, write, f"{a.view} of {p.cell} (rppd w {p.w} l {p.l} um, "
+                      f"{p.n_mim} MIMs, {p.c_drawn * 1e12:.2f} pF)")
+
+
+# ------------------------------------------------------------------ bias
+def _bias(a) -> int:
+    from dataclasses import fields
+    from onrung.cells import bias as B
+    prog = "onrung bias"
+    kw = {f.name: getattr(a, f.name) for f in fields(B.BiasParams) if getattr(a, f.name) is not None}
+    try:
+        p = B.BiasParams(**kw)
+    except (ValueError, TypeError) as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
+        if a.view == "gds":
+            from onrung.cells.bias.layout import build_gds
+            _magic_gds(lambda run: build_gds(p, run), tmp)
+        else:
+            tmp.write_text(B.spice_subckt(p) if a.view == "spice" else B.cdl_subckt(p))
+    return write_view(prog, a.output, write, f"{a.view} of {B.CELL} (Iref = Iref0 x "
+                      f"{p.pm_ratio:g}, Rref {p.rref_ohm():.0f} ohm, Riso {p.riso_ohm():.0f} ohm)")
+
+
+def _bias_args(sp) -> None:
+    from dataclasses import fields
+    from onrung.cells import bias as B
+    sp.add_argument("view", choices=("gds", "cdl", "spice"))
+    for f in fields(B.BiasParams):
+        typ = int if f.type in ("int", int) else float
+        sp.add_argument("--" + f.name.replace("_", "-"), dest=f.name, type=typ, default=None,
+                        help=f"default {f.default}")
+    sp.add_argument("-o", "--output", required=True)
+
+
+# ------------------------------------------------------------------ pad
+def _pad(a) -> int:
+    from onrung.cells.pad import layout as L
+    from onrung.cells.pad.params import PadParams, PadRuleError
+    from onrung.cells.pad.views import spice_subckt
+    prog = "onrung pad"
+    try:
+        if a.kind == "gsg" and a.label not in (None, ""):
+            raise PadRuleError("--label is for --kind dc (the gsg labels are sig and gnd)")
+        p = PadParams(size=a.size, inset=a.inset, pitch=a.pitch, feed_w=a.feed_w,
+                      feed_len=a.feed_len)
+        lab = (a.label or "vdd") if a.kind == "dc" else None
+        c = L.cell(a.kind, p, lab)                 # validates the label too
+    except (PadRuleError, ValueError, TypeError) as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
+        if a.view == "gds":
+            L.write_gds(a.kind, p, tmp, lab)
+        elif a.view == "cdl":
+            tmp.write_text(L.cdl(a.kind, p, lab))
+        else:
+            tmp.write_text(spice_subckt(a.kind, p, lab, a.corner))
+    return write_view(prog, a.output, write, f"{a.view} of {c.name} (pad {p.size} um, opening "
+                      f"{p.opening} um" + (f", probe pitch {p.pitch} um)" if a.kind == "gsg" else ")"))
+
+
+# ------------------------------------------------------------------ gain cell
+def _gain_cell(a) -> int:
+    from onrung.cells import gain_cell as G
+    prog = "onrung gain-cell"
+    try:
+        p = G.GainCellParams(w_cs=a.w_cs, w_cg=a.w_cg, n_inst=a.n_inst, ng=a.ng, l=a.l)
+        if a.view == "gds":
+            from onrung.cells.gain_cell.layout import plan
+            plan(p)                                  # the layout's own limits (finger width)
+    except ValueError as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
+        if a.view == "gds":
+            from onrung.cells.gain_cell.build import build_gds
+            _magic_gds(lambda run: build_gds(p, run), tmp)
+        else:
+            tmp.write_text(G.spice_subckt(p) if a.view == "spice" else G.cdl_subckt(p))
+    return write_view(prog, a.output, write, f"{a.view} of {G.CELL} (w_cs {p.w_cs} um, w_cg "
+                      f"{p.w_cg} um, {p.n_inst} x ng {p.ng}; Ls {p.ls.cell_name})")
 
 
 def main(argv=None) -> int:
@@ -73,11 +209,34 @@ def main(argv=None) -> int:
     sp.add_argument("--fmax", type=float, default=40e9, help="s2p: last frequency, Hz")
     sp.add_argument("--points", type=int, default=400, help="s2p: number of frequencies")
     sp.add_argument("-o", "--output", required=True)
+
+    tp = sub.add_parser("termination", help="a line termination (rppd to a MIM AC ground)")
+    tp.add_argument("view", choices=("gds", "cdl", "spice"))
+    tp.add_argument("--r", type=float, required=True, help="resistance, ohm (40..150)")
+    tp.add_argument("--f-lo", type=float, default=2.0, help="band's lower edge, GHz (sizes the MIM)")
+    tp.add_argument("-o", "--output", required=True)
+
+    _bias_args(sub.add_parser("bias", help="the enable-and-bias cell"))
+
+    from onrung.cells.pad.cli import add_arguments as pad_args
+    pad_args(sub.add_parser("pad", help="probe / bond pads (GSG group, single DC pad)"))
+
+    gp = sub.add_parser("gain-cell", help="the cascode gain cell with its source inductor")
+    gp.add_argument("view", choices=("gds", "cdl", "spice"))
+    gp.add_argument("--w-cs", type=float, default=120.0, help="common-source width, um (total)")
+    gp.add_argument("--w-cg", type=float, default=96.0, help="common-gate width, um (total)")
+    gp.add_argument("--n-inst", type=int, default=6, help="parallel instances per device")
+    gp.add_argument("--ng", type=int, default=4, help="gate fingers per instance")
+    gp.add_argument("--l", type=float, default=0.13, help="channel length, um")
+    gp.add_argument("-o", "--output", required=True)
+
     fl = sub.add_parser("flow", help="a flow step (python -m onrung.flow)")
     fl.add_argument("step", nargs=argparse.REMAINDER)
     a = ap.parse_args(argv)
-    if a.cmd == "spiral":
-        return _spiral(a)
+    handlers = {"spiral": _spiral, "termination": _termination, "bias": _bias, "pad": _pad,
+                "gain-cell": _gain_cell}
+    if a.cmd in handlers:
+        return handlers[a.cmd](a)
     from onrung import flow
     return flow.main(a.step)
 

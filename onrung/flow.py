@@ -1,4 +1,4 @@
-"""The flow for the default design (today: the gain cell and the spiral family), one step per command.
+"""The flow: every cell built, signed off and measured, one step per command.
 
     python -m onrung.flow <step>
 
@@ -14,6 +14,11 @@ Steps (the Makefile chains them; each writes its result under build/results/):
   spiral         the spiral sweep: layout, DRC and LVS of every geometry
   spiral-model   the spiral model: figures, and its independent comparisons
   tsection       the T-section trend study (printed, gates nothing)
+  termination    both line terminations: layout, DRC, LVS, extraction, bench (both views), checks
+  pad            the pad cells: DRC, pad LVS, capacitance and its checks
+  bias-sim       the enable-and-bias cell's bench at the table's corners (schematic), checks
+  bias-mc        its fixed-seed mismatch Monte Carlo
+  bias-layout    its layout, DRC, LVS, guard ring, extraction, bench on the extracted view
   fault-<name>   one planted fault (FAULTS below)
   check          the checker's table (exit 1 on a miss)
 
@@ -36,18 +41,15 @@ P = gc.GainCellParams()
 LAYOUT_DIR = BUILD / "gain_cell" / "layout"
 PEX_DIR = BUILD / "gain_cell" / "pex"
 SIM_DIR = BUILD / "gain_cell" / "sim"
-#: pins whose extracted metal resistance is added to the re-simulated netlist;
-#: in/vcas are left out: their extracted path is mostly gate poly, which the
-#: kit's rfmode=1 model already charges (it would count twice)
+#: nets whose extracted metal resistance is added to the re-simulated netlist (src: from
+#: its label at the source inductor's port to the transistors); in/vcas are left out:
+#: their extracted path is mostly gate poly, which the kit's rfmode=1 model already
+#: charges (it would count twice)
 SERIES_R_PINS = ("out", "src")
 
 
 def _signoff(step: str, ok: bool, detail: str, seconds: float, block: str = "gain_cell", **extra):
-    results.write("signoff", block, step.replace(" ", "_"),
-                  {"step": f"{block} {step}", "result": "pass" if ok else "FAIL",
-                   "detail": detail, "seconds": round(seconds, 2), **extra})
-    print(f"{block} {step}: {'pass' if ok else 'FAIL'} {detail} ({seconds:.1f} s)")
-    return ok
+    return results.signoff(block, step, ok, detail, seconds, **extra)
 
 
 def _layout():
@@ -91,9 +93,15 @@ def extract():
     from onrung.signoff.extract import extract as pex, resistance_report
     _layout()
     t0 = time.monotonic()
-    rr = resistance_report(LAYOUT_DIR, gc.CELL, gc.PINS, PEX_DIR / "r")
+    rr = resistance_report(LAYOUT_DIR, gc.CELL, gc.PINS + gc.NETS, PEX_DIR / "r")
     series = {p: rr[p]["effective_ohm"] for p in SERIES_R_PINS}
-    r = pex(LAYOUT_DIR, gc.CELL, gc.PINS, PEX_DIR / "c", series_r=series)
+    from onrung.cells.spiral.views import spice_subckt as spiral_model
+    r = pex(LAYOUT_DIR, gc.CELL, gc.PINS, PEX_DIR / "c", series_r=series,
+            blackboxes={P.ls.cell_name: spiral_model(P.ls)})
+    boxes = r.summary.get("blackboxes", [])
+    if boxes != [[P.ls.cell_name, "src", "sub", "sub"]]:
+        return _signoff("extraction", False, f"the source inductor is not the one black box on "
+                        f"src/sub: {boxes}", time.monotonic() - t0)
     rs = ", ".join(f"{p} {v['effective_ohm']:.2f}" for p, v in rr.items() if isinstance(v, dict))
     # the drawn instances, as extracted, must be the schematic's (LVS compares merged devices only)
     want = sorted([(P.w_inst("cs"), P.ng)] * P.n_inst + [(P.w_inst("cg"), P.ng)] * P.n_inst)
@@ -103,7 +111,8 @@ def extract():
         return _signoff("extraction", False, f"drawn instances (w um, ng) {got} != schematic {want}",
                         time.monotonic() - t0)
     return _signoff("extraction", True,
-                    f"{r.summary['devices']} devices ({r.summary['fingers']} fingers), "
+                    f"{r.summary['devices']} devices ({r.summary['fingers']} fingers), source "
+                    f"inductor {P.ls.cell_name} kept as its model on src-sub, "
                     f"{r.summary['caps']} C, pin C fF {r.summary['c_total_fF']}; "
                     f"pin-to-devices R ohm: {rs}", time.monotonic() - t0, netlist=str(r.netlist))
 
@@ -261,9 +270,25 @@ def _fault(name: str):
 
 
 FAULTS = ("mis_size", "short", "open", "spacing", "no_ring", "pin_swap", "cdl_pin_swap", "cdl_ng")
+
+
+def _cell_steps():
+    """Steps and faults of the cells that have their own step module."""
+    from onrung.cells.bias import steps as bias
+    from onrung.cells.pad import steps as pad
+    from onrung.cells.termination import steps as term
+    st = {"termination": term.step, "pad": pad.step, "bias-sim": bias.sim, "bias-mc": bias.mc,
+          "bias-layout": bias.layout}
+    fl = {**{f: (term.fault, term.fault_record) for f in term.FAULTS},
+          **{f: (pad.fault, pad.fault_record) for f in pad.FAULTS},
+          **{f: (bias.fault, bias.fault_record) for f in bias.FAULTS}}
+    return st, fl
+
+
+CELL_STEPS, CELL_FAULTS = _cell_steps()
 STEPS = {"layout": layout, "drc": drc, "lvs": lvs, "guard": guard, "extract": extract,
          "sim": sim, "mc": mc, "sim-extracted": sim_extracted, "spiral": spiral,
-         "spiral-model": spiral_model, "tsection": tsection}
+         "spiral-model": spiral_model, "tsection": tsection, **CELL_STEPS}
 
 
 def _writes(step: str) -> list[str]:
@@ -280,6 +305,15 @@ def _writes(step: str) -> list[str]:
         return ["study/spiral/signoff"]
     if step == "spiral-model":
         return ["study/spiral/model"]
+    if step == "termination":
+        return [f"{b}/{v}/{c}" for b in ("term_gate", "term_drain") for v, c in s.required_runs(b)]
+    if step == "pad":
+        return [f"pad/{v}/{c}" for v, c in s.required_runs("pad")]
+    if step in ("bias-sim", "bias-mc", "bias-layout"):
+        view = "extracted" if step == "bias-layout" else "schematic"
+        mc = step == "bias-mc"
+        return [f"bias/{v}/{c}" for v, c in s.required_runs("bias")
+                if v == view and c.startswith("mc_") == mc]
     return []
 
 
@@ -303,6 +337,9 @@ def _forget(step: str) -> None:
         results.write("signoff", "spiral", name.replace(" ", "_"),
                       {"step": f"spiral {name.split()[1]} finished", "result": "FAIL",
                        "detail": "did not finish (crashed or not run to its end)", "seconds": 0})
+        return
+    if step.startswith("fault-") and step[6:] in CELL_FAULTS:
+        results.placeholder(*CELL_FAULTS[step[6:]][1](step[6:]))
         return
     name = _signoff_name(step)
     if name is None:
@@ -333,6 +370,8 @@ def main(argv=None) -> int:
     fn = STEPS.get(step)
     if fn is None and step.startswith("fault-") and step[6:] in FAULTS:
         fn = lambda: _fault(step[6:])   # noqa: E731
+    if fn is None and step.startswith("fault-") and step[6:] in CELL_FAULTS:
+        fn = lambda: CELL_FAULTS[step[6:]][0](step[6:])   # noqa: E731
     if fn is None:
         print(f"error: unknown step {step!r}\n{__doc__}", file=sys.stderr)
         return 2

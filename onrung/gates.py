@@ -53,6 +53,25 @@ GATES: dict[str, Gate] = {g.name: g for g in (
     _g("lvs.mismatches", "pairs", "lvsdb pairs not an exact Match, or paired with another name", max=0),
     _g("lvs.finger_diff", "fingers", "layout fingers per device minus the CDL's ng*m (either sign)",
        min=0, max=0),
+    _g("lvs.param_rel", "", "rppd / cap_cmim size (w, l, b, m) in the layout / in the CDL - 1",
+       min=-1e-3, max=1e-3),
+    _g("term.r_formula", "", "termination R (bench, DC) / the kit's rppd formula at the run's "
+       "res corner - 1", min=-0.01, max=0.01),
+    _g("term.c_formula", "", "termination AC-ground C (bench) / (n MIMs x area x the kit's C per "
+       "area at the run's cap corner + perimeter) - 1", min=-0.03, max=0.03),
+    _g("term.z_rc", "", "|Z(f) - (R + 1/(j w C))| / R: the line's view against R and C measured "
+       "apart (catches a swapped port, a missing AC ground)", max=0.05),
+    _g("pad.lvs_findings", "findings", "pad LVS judgment findings (labels, names, pins, "
+       "multiplicity, place; onrung.cells.pad.lvs)", max=0),
+    _g("pad.c_formula_rel", "", "Magic-extracted signal-pad C / (parallel plate + "
+       "Sakurai-Tamaru fringe) - 1", min=-0.15, max=0.15),
+    _g("pad.c_model_rel", "", "SPICE view's S-net C to ground / Magic-extracted S-net C to "
+       "ground (substrate + G pads) - 1", min=-0.10, max=0.10),
+    _g("bias.mirror_rel", "", "|each cell's Id / (Iref x finger ratio) - 1| (bias bench)", max=0.15),
+    _g("bias.pm_mirror_rel", "", "|Iref / (Iref0 x PMOS mirror ratio) - 1| (bias bench)", max=0.10),
+    _g("bias.settle_vs_est", "", "simulated enable settling / first-order estimate "
+       "(docs/bias_derivation.md#settling)", min=0.67, max=1.5),
+    _g("bias.gm_vs_op", "", "|in-situ Re Y21 / cascode gm from the operating point - 1|", max=0.05),
     _g("guard.failures", "findings", "guard-ring findings (gates outside a closed, contacted, "
        "Metal1-covered p+ ring labelled sub)", max=0),
     _g("extract.instance_diff", "instances", "extracted (w, ng) instances not in the schematic", max=0),

@@ -103,3 +103,24 @@ def tool_env() -> dict:
         h.mkdir(parents=True, exist_ok=True)
         env["HOME"] = str(h)
     return env
+
+
+def run_tool(cmd: list, cwd=None, timeout: float = 600, input: str | None = None):
+    """subprocess.run for a kit tool in its own process group: on timeout the whole group
+    (run_drc.py and the klayout it started) is killed, then TimeoutExpired is raised."""
+    import os
+    import signal
+    import subprocess
+    p = subprocess.Popen(cmd, cwd=cwd, env=tool_env(), stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE, text=True, start_new_session=True,
+                         stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL)
+    try:
+        out, err = p.communicate(input=input, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        try:
+            os.killpg(p.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        p.communicate()
+        raise
+    return subprocess.CompletedProcess(cmd, p.returncode, out, err)

@@ -25,3 +25,21 @@ def read_all(root: Path = ROOT) -> list[dict]:
     if not root.is_dir():
         return []
     return [json.loads(p.read_text()) for p in sorted(root.glob("*/*/*.json"))]
+
+
+def signoff(block: str, step: str, ok: bool, detail: str, seconds: float, root: Path = ROOT,
+            **extra) -> bool:
+    """Record (and print) one sign-off step or planted fault: ``<block> <step>`` pass/FAIL."""
+    write("signoff", block, step.replace(" ", "_"),
+          {"step": f"{block} {step}", "result": "pass" if ok else "FAIL", "detail": detail,
+           "seconds": round(seconds, 2), **extra}, root=root)
+    print(f"{block} {step}: {'pass' if ok else 'FAIL'} {detail} ({seconds:.1f} s)")
+    return ok
+
+
+def placeholder(block: str, step: str, root: Path = ROOT) -> None:
+    """A FAIL record that only the step's own successful end overwrites (a crash is never
+    read as a pass)."""
+    write("signoff", block, step.replace(" ", "_"),
+          {"step": f"{block} {step}", "result": "FAIL",
+           "detail": "did not finish (crashed or not run to its end)", "seconds": 0}, root=root)

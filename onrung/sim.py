@@ -90,3 +90,12 @@ def s_to_y(s: np.ndarray, z0: float = 50.0) -> np.ndarray:
     """S (..., 2, 2) -> Y (..., 2, 2) for equal reference impedances."""
     eye = np.eye(s.shape[-1])
     return (eye - s) @ np.linalg.inv(eye + s) / z0
+
+
+def index_at(f: np.ndarray, f0: float) -> int:
+    """Index of frequency ``f0`` in the sweep ``f``; a sweep without that point is an error
+    (a row's frequency must be simulated, not interpolated)."""
+    i = int(np.argmin(abs(np.asarray(f) - f0)))
+    if abs(f[i] - f0) > 1e-6 * f0:
+        raise SimError(f"the sweep has no point at {f0 / 1e9:g} GHz (nearest {f[i] / 1e9:g})")
+    return i

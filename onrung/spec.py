@@ -17,6 +17,10 @@ REQUIRED = ("name", "block", "bench", "figure", "unit", "kind", "brief")
 #: The amplifier benches are planned (issue 7); their rows stay on not_yet_met.
 BENCHES = {
     "gain_cell": ("gain_cell",),
+    "term_gate": ("termination",),
+    "term_drain": ("termination",),
+    "bias": ("bias",),
+    "pad": ("pad",),
     "amplifier": ("amplifier_sp", "amplifier_pss", "amplifier_op", "amplifier_tran"),
 }
 CORNER_KEYS = {"mos": str, "res": str, "cap": str, "temp": (int, float)}

@@ -1,7 +1,7 @@
 # Onrung specification table — the one table.  CACE-like rows.
 #
 #   name      unique row id (block.figure)
-#   block     a known block (spec.BENCHES: amplifier | gain_cell); anything else is an error
+#   block     a known block (spec.BENCHES); anything else is an error
 #   bench     the bench that measures it, one of that block's benches (spec.BENCHES)
 #   figure    what the bench reports (key of its result dict)
 #   min/max   the limit in force (one of them)
@@ -37,13 +37,38 @@ conditions:
     views: [schematic]
   gain_cell:
     vdd_V: 1.2
-    vcas_V: 1.2
     z0_ohm: 50
-    id_bias_mA: 9.0          # drain current the mirror sets (nominal)
-    bias: "current mirror: replica = one cascode instance (CS + CG, same w, l, ng), Iref = id_bias / n_inst"
+    bias: "enable-and-bias cell (onrung.cells.bias), en high"
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
     views: [schematic, extracted]
     mc: {view: schematic, corner: tt, samples: 10, seed: 1}
+  # the enable-and-bias cell (onrung/cells/bias; docs/bias_derivation.md): its bench drives
+  # the gate-line termination (term_gate) and `cells` gain cells, as the amplifier does
+  bias:
+    vdd_V: 1.2
+    cells: 3
+    corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
+    views: [schematic, extracted]
+    mc: {view: schematic, corner: tt, samples: 20, seed: 1}
+  # pads (onrung/cells/pad; docs/pad.md): capacitance from Magic's nominal extraction
+  pad:
+    z0_ohm: 50
+    corners: [tt]
+    views: [extracted]
+  # terminations (onrung/cells/termination; docs/termination.md): the reference design's
+  # values (ref. 000 Tab. 1: R_GL 58, R_DL 94 ohm); the rows are relative to r_ohm
+  term_gate:
+    r_ohm: 58
+    f_lo_GHz: 2
+    z0_ohm: 50
+    corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
+    views: [schematic, extracted]
+  term_drain:
+    r_ohm: 94
+    f_lo_GHz: 2
+    z0_ohm: 50
+    corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
+    views: [schematic, extracted]
 
 rows:
   # ---------------- amplifier (3 cells, 1.2 V, 50 ohm) — as the brief gives them
@@ -179,6 +204,233 @@ rows:
     revised: null
     conditions: {f_GHz: 5, from: Im(Y22)/w}
     derivation: docs/gain_cell_derivation.md#cout
+
+  # ---------------- terminations — derived (docs/termination.md)
+  - name: term_gate.r
+    block: term_gate
+    bench: termination
+    figure: r_dev
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 <= -9.5 dB / S22 <= -8.5 dB: the termination's own reflection <= -16 dB"
+    revised: null
+    derivation: docs/termination.md#r
+  - name: term_gate.z_2ghz
+    block: term_gate
+    bench: termination
+    figure: z_dev_2g
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 / S22: |Z| of the termination within 15 % of R"
+    revised: null
+    conditions: {f_GHz: 2, from: "|Z11| line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_gate.ph_2ghz
+    block: term_gate
+    bench: termination
+    figure: ph_2g
+    min: -10.0
+    max: 10.0
+    unit: deg
+    kind: binding
+    brief: "derived from S11 / S22: phase of the termination within 10 deg"
+    revised: null
+    conditions: {f_GHz: 2, from: "arg Z11 line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_gate.z_14ghz
+    block: term_gate
+    bench: termination
+    figure: z_dev_14g
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 / S22: |Z| of the termination within 15 % of R"
+    revised: null
+    conditions: {f_GHz: 14, from: "|Z11| line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_gate.ph_14ghz
+    block: term_gate
+    bench: termination
+    figure: ph_14g
+    min: -10.0
+    max: 10.0
+    unit: deg
+    kind: binding
+    brief: "derived from S11 / S22: phase of the termination within 10 deg"
+    revised: null
+    conditions: {f_GHz: 14, from: "arg Z11 line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_drain.r
+    block: term_drain
+    bench: termination
+    figure: r_dev
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 <= -9.5 dB / S22 <= -8.5 dB: the termination's own reflection <= -16 dB"
+    revised: null
+    derivation: docs/termination.md#r
+  - name: term_drain.z_2ghz
+    block: term_drain
+    bench: termination
+    figure: z_dev_2g
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 / S22: |Z| of the termination within 15 % of R"
+    revised: null
+    conditions: {f_GHz: 2, from: "|Z11| line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_drain.ph_2ghz
+    block: term_drain
+    bench: termination
+    figure: ph_2g
+    min: -10.0
+    max: 10.0
+    unit: deg
+    kind: binding
+    brief: "derived from S11 / S22: phase of the termination within 10 deg"
+    revised: null
+    conditions: {f_GHz: 2, from: "arg Z11 line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_drain.z_14ghz
+    block: term_drain
+    bench: termination
+    figure: z_dev_14g
+    min: -15.0
+    max: 15.0
+    unit: "%"
+    kind: binding
+    brief: "derived from S11 / S22: |Z| of the termination within 15 % of R"
+    revised: null
+    conditions: {f_GHz: 14, from: "|Z11| line port, ac open"}
+    derivation: docs/termination.md#z
+  - name: term_drain.ph_14ghz
+    block: term_drain
+    bench: termination
+    figure: ph_14g
+    min: -10.0
+    max: 10.0
+    unit: deg
+    kind: binding
+    brief: "derived from S11 / S22: phase of the termination within 10 deg"
+    revised: null
+    conditions: {f_GHz: 14, from: "arg Z11 line port, ac open"}
+    derivation: docs/termination.md#z
+
+  # ---------------- enable-and-bias cell — derived (docs/bias_derivation.md)
+  - name: bias.id_cell_min
+    block: bias
+    bench: bias
+    figure: id_cell_min_mA
+    min: 6.4
+    unit: mA
+    kind: binding
+    brief: "derived from P1dB >= 3.6 dBm (as gain_cell.id_min): the least-biased cell"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.id_cell_max
+    block: bias
+    bench: bias
+    figure: id_cell_max_mA
+    max: 20.0
+    unit: mA
+    kind: binding
+    brief: "derived from DC power <= 81 mW (as gain_cell.id_max): the most-biased cell"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.gm
+    block: bias
+    bench: bias
+    figure: gm_min_mS
+    min: 35.5
+    unit: mS
+    kind: binding
+    brief: "derived from S21 avg >= 6 dB (as gain_cell.gm), in situ at the bias it sets"
+    revised: null
+    conditions: {f_GHz: 0.1, from: Re(Y21)}
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.i_vdd_on
+    block: bias
+    bench: bias
+    figure: i_vdd_on_mA
+    max: 7.5
+    unit: mA
+    kind: binding
+    brief: "derived from DC power <= 81 mW: the bias cell's allowance (sizing.Budget.bias_ma)"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.i_vdd_off
+    block: bias
+    bench: bias
+    figure: i_vdd_off_uA
+    max: 20.0
+    unit: uA
+    kind: binding
+    brief: "derived from burst mode: enable low leaves leakage only"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.i_cells_off
+    block: bias
+    bench: bias
+    figure: i_cells_off_uA
+    max: 20.0
+    unit: uA
+    kind: binding
+    brief: "derived from burst mode: enable low turns the gain cells off"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.t_settle
+    block: bias
+    bench: bias
+    figure: t_settle_ns
+    max: 60.0
+    unit: ns
+    kind: binding
+    brief: "derived from S21 within 1 dB of final <= 100 ns after enable: bias within 1 % in 60 ns"
+    revised: null
+    conditions: {from: "en edge to every cell's Id within 1 % of final"}
+    derivation: docs/bias_derivation.md#settling
+  - name: bias.vcas
+    block: bias
+    bench: bias
+    figure: vcas_V
+    min: 1.15
+    unit: V
+    kind: binding
+    brief: "derived from the gain cell's cascode bias (vcas = VDD): within 50 mV"
+    revised: null
+    derivation: docs/bias_derivation.md#targets
+  - name: bias.t_off
+    block: bias
+    bench: bias
+    figure: t_off_ns
+    max: 20.0
+    unit: ns
+    kind: stretch
+    brief: "disable time (printed; no amplifier row asks for it)"
+    revised: null
+    derivation: docs/bias_derivation.md#settling
+
+  # ---------------- pads — derived (docs/pad.md)
+  - name: pad.c_sig
+    block: pad
+    bench: pad
+    figure: c_sig_fF
+    max: 45.7
+    unit: fF
+    kind: binding
+    brief: "derived from S11 <= -9.5 dB at 14 GHz: the signal pad alone reflects <= -20 dB into 50 ohm"
+    revised: null
+    conditions: {f_GHz: 14, from: "Magic C of the S net to ground"}
+    derivation: docs/pad.md#spec-row
 
 not_yet_met:
   - amplifier.s21_avg

@@ -10,25 +10,36 @@ from onrung import checker, spec
 
 S = spec.load()
 GOOD = {"gm": 45.0, "id": 8.0, "cin": 210.0, "cout": 86.0}
+#: a passing figure set for every other block the table measures today
+OTHER = {
+    "term_gate": {"r_dev": 1.0, "z_dev_2g": 1.0, "ph_2g": -6.0, "z_dev_14g": 0.0, "ph_14g": -2.0},
+    "term_drain": {"r_dev": 1.0, "z_dev_2g": 1.0, "ph_2g": -6.0, "z_dev_14g": 0.0, "ph_14g": -2.0},
+    "bias": {"id_cell_min_mA": 9.0, "id_cell_max_mA": 11.0, "gm_min_mS": 45.0, "i_vdd_on_mA": 2.0,
+             "i_vdd_off_uA": 0.1, "i_cells_off_uA": 0.1, "t_settle_ns": 30.0, "vcas_V": 1.2,
+             "t_off_ns": 2.0},
+    "pad": {"c_sig_fF": 20.0},
+}
 
 
-def _cond(run_corner, **over):
-    base = run_corner[3:] if run_corner.startswith("mc_") else run_corner
-    bc = S.block_conditions("gain_cell")
-    c = {"corner": S.corners()[base], "vdd_V": bc["vdd_V"], "vcas_V": bc["vcas_V"],
-         "z0_ohm": bc["z0_ohm"], "f_gm_GHz": 0.1, "f_cin_GHz": 5.0, "f_cout_GHz": 5.0}
+def _cond(run_corner, block="gain_cell", **over):
+    """The conditions a run of ``block`` records: what the table asks of each of its rows."""
+    c = {}
+    for row in S.block_rows(block):
+        c.update(checker.expected_conditions(S, row, run_corner))
     c.update(over)
     return c
 
 
-def _recs(figs=GOOD, drop=(), cond=None):
+def _recs(figs=GOOD, drop=(), cond=None, blocks=True):
     recs = []
-    for view, corner in S.required_runs("gain_cell"):
-        if (view, corner) in drop:
-            continue
-        f = [dict(figs, seed=s) for s in (1, 2)] if corner.startswith("mc") else dict(figs)
-        recs.append({"block": "gain_cell", "view": view, "corner": corner, "figures": f,
-                     "conditions": _cond(corner, **(cond or {}))})
+    for block, bfigs in [("gain_cell", figs)] + (list(OTHER.items()) if blocks else []):
+        for view, corner in S.required_runs(block):
+            if (view, corner) in drop and block == "gain_cell":
+                continue
+            f = [dict(bfigs, seed=s) for s in (1, 2)] if corner.startswith("mc") else dict(bfigs)
+            recs.append({"block": block, "view": view, "corner": corner, "figures": f,
+                         "conditions": _cond(corner, block, **((cond or {}) if block == "gain_cell"
+                                                              else {}))})
     return recs
 
 
@@ -99,12 +110,36 @@ def test_missing_extracted_run_fails():
     assert "gain_cell.gm" in fails and "extracted/ss_m40" in text
 
 
-@pytest.mark.parametrize("over", [{"vdd_V": 1.8}, {"vcas_V": 1.0}, {"f_gm_GHz": 1.0},
+@pytest.mark.parametrize("over", [{"vdd_V": 1.8}, {"bias": "ideal mirror"}, {"f_gm_GHz": 1.0},
                                   {"f_cout_GHz": 10.0}, {"corner": {"mos": "mos_tt", "res": "res_typ",
                                                                      "cap": "cap_typ", "temp": 85}}])
 def test_result_at_other_conditions_fails(over):
     fails, text = _run(_recs(cond=over))
     assert fails and "measured at other conditions" in text
+
+
+@pytest.mark.parametrize("block,over", [("term_gate", {"r_ohm": 50}), ("term_drain", {"f_z_dev_14g_GHz": 10}),
+                                        ("bias", {"cells": 2}), ("pad", {"z0_ohm": 75})])
+def test_other_block_at_other_conditions_fails(block, over):
+    recs = _recs()
+    rec = next(r for r in recs if r["block"] == block)
+    rec["conditions"] = dict(rec["conditions"], **over)
+    fails, text = _run(recs)
+    assert fails and all(f.startswith(block + ".") for f in fails) and "other conditions" in text
+
+
+@pytest.mark.parametrize("block", sorted(OTHER))
+def test_other_block_row_miss_fails(block):
+    """Each block's rows go through the checker: one figure pushed past its row fails it."""
+    row = next(r for r in S.block_rows(block) if r.binding)
+    bad = (row.min - 1.0) if row.min is not None else (row.max + 1.0)
+    saved = OTHER[block]
+    OTHER[block] = dict(saved, **{row.figure: bad})
+    try:
+        fails, _ = _run(_recs())
+    finally:
+        OTHER[block] = saved
+    assert row.name in fails
 
 
 def test_result_without_conditions_fails():

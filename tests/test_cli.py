@@ -60,3 +60,44 @@ def test_bad_sweep_is_a_clear_error(tmp_path):
     out = tmp_path / "x.s2p"
     r = _run("spiral", "s2p", *GOOD, "--fmin", "5e9", "--fmax", "1e9", "-o", str(out))
     assert r.returncode == 2 and "fmin" in r.stderr and not out.exists()
+
+
+# ---------------------------------------------------------------- the leaf cells
+@pytest.mark.parametrize("cmd,view,args,needle", [
+    ("termination", "spice", ["--r", "58"], ".subckt termination_r58 line ac sub"),
+    ("termination", "cdl", ["--r", "94"], "RR1 line ac sub rppd w=4.0u"),
+    ("gain-cell", "spice", [], ".subckt gain_cell in out vcas sub"),
+    ("gain-cell", "cdl", [], "inductor w=3.0u s=2.1u d=19.58u nr_r=1"),
+    ("bias", "cdl", [], ".SUBCKT bias vdd en vg vcas sub"),
+    ("pad", "cdl", ["--kind", "gsg"], "sig"),
+])
+def test_cell_netlists_are_written(tmp_path, cmd, view, args, needle):
+    out = tmp_path / f"x.{view}"
+    r = _run(cmd, view, *args, "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    assert needle in out.read_text()
+    assert list(tmp_path.iterdir()) == [out]
+
+
+@pytest.mark.parametrize("cmd,args,msg", [
+    ("termination", ["spice", "--r", "200"], "outside the cell's range"),
+    ("termination", ["gds", "--r", "20"], "outside the cell's range"),
+    ("gain-cell", ["gds", "--n-inst", "40", "--ng", "4"], "finger width"),
+    ("gain-cell", ["spice", "--l", "0.1"], "below the kit minimum"),
+    ("bias", ["spice", "--rref-w", "0.4"], "narrower than"),
+    ("pad", ["gds", "--kind", "gsg", "--size", "20"], "Pad"),
+])
+def test_cell_values_outside_what_it_supports_are_refused(tmp_path, cmd, args, msg):
+    out = tmp_path / "x"
+    r = _run(cmd, *args, "-o", str(out))
+    assert r.returncode == 2 and msg in r.stderr and "no file written" in r.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cmd,args", [("termination", ["--r", "58"]), ("gain-cell", []),
+                                      ("bias", [])])
+def test_cell_gds_is_built(tmp_path, need_kit, cmd, args):
+    out = tmp_path / "x.gds"
+    r = _run(cmd, "gds", *args, "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    assert out.stat().st_size > 1000 and list(tmp_path.iterdir()) == [out]

@@ -23,11 +23,12 @@ def _deck_facts(deck: str) -> dict:
             "cap": g(r"^\.lib cornerCAP\.lib (\S+)").group(1),
             "temp": float(g(r"^\.temp (\S+)").group(1)),
             "vdd": float(g(r"^Vdd vdd 0 (\S+)").group(1)),
-            "vcas": float(g(r"^Vcas vcas 0 (\S+)").group(1)),
-            "iref": float(g(r"^Iref vdd gref (\S+)").group(1)),
+            "vddb": float(g(r"^Vddb vddb 0 (\S+)").group(1)),
+            "bias_call": g(r"^XB (.*)$").group(1).split(),
+            "vcas_sources": re.findall(r"^V\S* vcas ", deck, re.M),
             "z0": {float(x) for x in re.findall(r"portnum \d z0 (\S+)", deck)},
             "freqs": np.linspace(f0, f1, n),
-            "replica": re.findall(r"^XMr\d .* sg13_lv_nmos (.*)$", deck, re.M)}
+            "bias_subckt": ".subckt bias " in deck}
 
 
 @pytest.mark.parametrize("corner", list(S.block_conditions("gain_cell")["corners"]) + ["mc"])
@@ -39,17 +40,19 @@ def test_every_deck_applies_the_tables_conditions(corner):
     d = _deck_facts(bench.deck(P, gc.spice_subckt(P), mc["corner"] if corner == "mc" else corner,
                                seed=mc["seed"] if corner == "mc" else None))
     assert d["mos"] == c["mos"] + ("_mismatch" if corner == "mc" else "")
-    assert (d["res"], d["cap"], d["temp"]) == (c["res"], c["cap"], c["temp"])
-    assert (d["vdd"], d["vcas"]) == (bc["vdd_V"], bc["vcas_V"])
+    assert d["res"] == c["res"] + ("_mismatch" if corner == "mc" else "")
+    assert d["cap"] == c["cap"] + ("_mismatch" if corner == "mc" else "")
+    assert d["temp"] == c["temp"]
+    assert d["vdd"] == d["vddb"] == bc["vdd_V"]
     assert d["z0"] == {bc["z0_ohm"]}
-    assert d["iref"] * P.n_inst == pytest.approx(bc["id_bias_mA"] * 1e-3, rel=1e-6)
     for row in ("gain_cell.gm", "gain_cell.cin", "gain_cell.cout"):
         f = S.row(row).conditions["f_GHz"] * 1e9
         assert np.min(abs(d["freqs"] - f)) < 1e-6 * f, row
-    # the mirror replica is one instance of the cascode: same w per instance, l, ng
-    assert len(d["replica"]) == 2
-    for r, which in zip(d["replica"], ("cs", "cg")):
-        assert f"w={P.w_inst(which)}u" in r and f"l={P.l}u" in r and f"ng={P.ng}" in r
+    # the bias is the enable-and-bias cell (the table says so), enabled, on its own supply;
+    # it drives the cascode gate: no ideal source on vcas
+    assert "onrung.cells.bias" in bc["bias"] and d["bias_subckt"]
+    assert d["bias_call"] == ["vddb", "vddb", "vgb", "vcas", "sub", "bias"]
+    assert d["vcas_sources"] == []
 
 
 def test_corner_table_in_the_runs(need_kit, tmp_path):
@@ -60,8 +63,12 @@ def test_corner_table_in_the_runs(need_kit, tmp_path):
     assert r["ss_85"]["gm"] < r["tt"]["gm"] < r["ff_m40"]["gm"]
     for f in r.values():
         assert 0.5 < f["vg"] < 1.0 and f["cin"] > f["cout"] > 0
-        # the cascode replica sets the cell's current within 5 % of the table's bias
-        assert f["id"] == pytest.approx(S.block_conditions("gain_cell")["id_bias_mA"], rel=0.05)
+    # the bias cell sets the current: Iref x finger ratio (docs/bias_derivation.md), within 15 %
+    from onrung.cells.bias import BiasParams
+    from onrung.cells.bias import bench as bb
+    b = bb.run_corners(BiasParams(), tmp_path / "bias", corners=("tt",))["tt"]
+    assert r["tt"]["id"] == pytest.approx(b["iref_mA"] * BiasParams().cell_ratio(P), rel=0.15)
+    assert r["tt"]["id"] == pytest.approx(b["id_cell_min_mA"], rel=0.03)     # same as in the bias bench
 
 
 def test_mc_is_repeatable_and_varies(need_kit, tmp_path):

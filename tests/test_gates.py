@@ -44,16 +44,31 @@ def test_spec_row_limits(row):
         assert not r.passes(bad)
 
 
-@pytest.mark.parametrize("row", [r.name for r in S.rows if r.block == "gain_cell"])
-def test_checker_applies_each_cell_row_at_and_past_its_limit(row):
-    """Through the checker itself: every run at the limit passes; one run just past fails."""
+@pytest.mark.parametrize("row", [r.name for r in S.rows if r.block != "amplifier"])
+def test_checker_applies_each_measured_row_at_and_past_its_limit(row):
+    """Through the checker itself: every run at the limit passes; one run just past fails
+    (every block measured today: gain cell, terminations, bias cell, pads)."""
     r = S.row(row)
-    from tests.test_checker import GOOD, _recs
+    from tests import test_checker as tc
     for v, ok in _cases(r.min, r.max):
-        recs = _recs(dict(GOOD, **{r.figure: v}))
-        fails = checker.check(S, recs, None, out=io.StringIO())
-        # id has two rows (min and max): only this row's own limit is under test
-        assert (row not in fails) is ok, (row, v, fails)
+        if r.block == "gain_cell":
+            recs = tc._recs(dict(tc.GOOD, **{r.figure: v}))
+        else:
+            saved = tc.OTHER[r.block]
+            tc.OTHER[r.block] = dict(saved, **{r.figure: v})
+            try:
+                recs = tc._recs()
+            finally:
+                tc.OTHER[r.block] = saved
+        out = io.StringIO()
+        fails = checker.check(S, recs, None, out=out)
+        if r.binding:
+            # id has two rows (min and max): only this row's own limit is under test
+            assert (row not in fails) is ok, (row, v, fails)
+        else:       # a stretch row is printed, pass or FAIL (stretch), and gates nothing
+            assert row not in fails
+            lines = [l for l in out.getvalue().splitlines() if l.startswith(row + " ")]
+            assert lines and all(("FAIL (stretch)" in l) is (not ok) for l in lines), lines
 
 
 def test_unknown_gate_is_a_clear_error():

@@ -8,12 +8,11 @@ Without the kit the tests end as skipped "nokit: ..." (failed when ONRUNG_REQUIR
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from tests.conftest import require_kit
+from tests.conftest import require_kit, result_of, run_parallel
 
 from onrung import kit
 from onrung.cells.spiral import spiral
@@ -55,30 +54,16 @@ def _lvs_wrong(tag, **kw):
 @pytest.fixture(scope="module")
 def results():
     _kit_or_skip()
-    from onrung.sim import workers
     jobs = {f"sweep:{p.cell_name}": (check_one, (p, ROOT)) for p in SWEEP}
     jobs["drc:1.995"] = (_drc_planted, (1.995,))
     jobs["drc:2.000"] = (_drc_planted, (2.000,))
     jobs["lvs:d+10%"] = (_lvs_wrong, ("d_plus10", ), {"d": round(PL.d * 1.10, 2)})
     jobs["lvs:nr+1"] = (_lvs_wrong, ("nr_plus1",), {"nr": PL.nr + 1})
     jobs["lvs:nr-1"] = (_lvs_wrong, ("nr_minus1",), {"nr": PL.nr - 1})
-    out = {}
-    with ThreadPoolExecutor(max_workers=max(1, workers())) as ex:
-        futs = {k: ex.submit(v[0], *v[1], **(v[2] if len(v) > 2 else {}))
-                for k, v in jobs.items()}
-        for k, f in futs.items():
-            try:
-                out[k] = f.result()
-            except Exception as e:      # a crash is a failure of that test, not a pass
-                out[k] = e
-    return out
+    return run_parallel(jobs)
 
 
-def _get(results, key):
-    r = results[key]
-    if isinstance(r, Exception):
-        pytest.fail(f"{key}: {type(r).__name__}: {r}")
-    return r
+_get = result_of
 
 
 def test_sweep_covers_the_brief():

@@ -8,7 +8,13 @@ once) or no verdict is a crash: :class:`DrcCrash`, never a pass.
 KLayout's deck segfaults now and then (exit 11 of klayout inside run_drc.py; seen
 here once in the eight DRC runs of one CI run, on the gain cell's second size).
 A crashed run is not a verdict, so the deck is run again, up to ``retries`` more
-times, and the number of attempts is kept with the result.
+times, and the number of attempts is kept with the result.  It also hung once here
+(the gain cell with its spiral: 10 minutes at 200 % CPU right after "deep mode is
+enabled", while other DRC and ngspice runs shared the machine; the same GDS then ran
+clean in 7 s): a run past ``timeout`` is killed and counted as a crash too.
+Each run uses ``threads()`` threads (the deck's ``--density_thr``, which also sets
+the threads of the full deck; default: every core), so that the flow's parallel runs
+share the cores instead of each asking for all of them.
 The verdict is the ``drc.violations`` gate (onrung.gates): zero markers.
 """
 from __future__ import annotations
@@ -73,19 +79,28 @@ _CLEAN_MARKS = ("DRC Check Passed", "No DRC violations", "Violations were detect
                 "Violated rules are")
 
 
-def run_drc(gds, topcell: str, run_dir, timeout: float = 900, extra_args=(),
+def threads() -> int:
+    """Threads per DRC run: ONRUNG_DRC_THREADS, else 2 (the flow runs several at once)."""
+    import os
+    try:
+        return max(1, int(os.environ.get("ONRUNG_DRC_THREADS", "2")))
+    except ValueError:
+        return 2
+
+
+def run_drc(gds, topcell: str, run_dir, timeout: float = 300, extra_args=(),
             retries: int = 2) -> DrcResult:
     """Run the full deck without density (leaf cell) and count the markers per rule;
-    a crashed run (no verdict) is repeated up to ``retries`` times, then raised."""
+    a crashed or hung run (no verdict) is repeated up to ``retries`` times, then raised."""
     for attempt in range(1, retries + 2):
         try:
             r = _run_drc_once(gds, topcell, run_dir, timeout, extra_args)
             r.attempts = attempt
             return r
         except DrcCrash as e:
-            if attempt > retries or "timed out" in str(e):
+            if attempt > retries:
                 raise
-            print(f"DRC crashed (attempt {attempt}), running it again: {e}")
+            print(f"DRC crashed or hung (attempt {attempt}), running it again: {e}")
     raise AssertionError("unreachable")
 
 
@@ -97,11 +112,10 @@ def _run_drc_once(gds, topcell: str, run_dir, timeout: float, extra_args) -> Drc
     for old in list(run_dir.glob("*.lyrdb")) + list(run_dir.glob("*.log")):
         old.unlink()
     cmd = [kit.python_exe(), str(kit.drc_script()), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density", *extra_args]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={threads()}", *extra_args]
     t0 = time.monotonic()
     try:
-        r = subprocess.run(cmd, cwd=run_dir, env=kit.tool_env(), capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
+        r = kit.run_tool(cmd, cwd=run_dir, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise DrcCrash(f"DRC timed out after {timeout} s ({gds})") from e
     dt = time.monotonic() - t0

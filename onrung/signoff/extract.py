@@ -35,7 +35,7 @@ class PexResult:
 
 
 TCL = """\
-load {cell}
+{abstract}load {cell}
 select top cell
 extract do capacitance
 extract do coupling
@@ -57,11 +57,15 @@ VARIANTS = {"": dict(pre_layout=1), "_pl0": dict(pre_layout=0),
 
 
 def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
-            series_r: dict[str, float] | None = None, timeout: float = 300) -> PexResult:
+            series_r: dict[str, float] | None = None, timeout: float = 300,
+            variants: dict | None = None, blackboxes: dict | None = None) -> PexResult:
     """Extract ``cell`` from the .mag files in ``layout_dir`` inside ``run_dir``.
 
     ``series_r``: lumped pin resistances (from :func:`resistance_report`) to add.
-    Writes ``<cell>_pex.spice`` (signed-off view) and the comparison views of VARIANTS."""
+    Writes ``<cell>_pex.spice`` (signed-off view) and the comparison views of ``variants``
+    (default VARIANTS, the gain cell's pre_layout study; a cell without MOS passes {"": {}})."""
+    variants = VARIANTS if variants is None else variants
+    blackboxes = dict(blackboxes or {})
     kit.require("magic")
     layout_dir, run_dir = Path(layout_dir), Path(run_dir)
     mags = list(layout_dir.glob("*.mag"))
@@ -72,7 +76,9 @@ def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
     run_dir.mkdir(parents=True)
     for m in mags:
         shutil.copy(m, run_dir / m.name)
-    (run_dir / "extract.tcl").write_text(TCL.format(cell=cell))
+    # black boxes (spiral stubs): abstract views, so ext2spice writes their calls, not their metal
+    abstract = "".join(f"load {b}\nproperty LEFview true\n" for b in sorted(blackboxes))
+    (run_dir / "extract.tcl").write_text(TCL.format(cell=cell, abstract=abstract))
     t0 = time.monotonic()
     r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "extract.tcl"],
                        cwd=run_dir, env=kit.tool_env(), capture_output=True, text=True,
@@ -82,8 +88,9 @@ def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
     if r.returncode != 0 or "ONRUNG_DONE" not in r.stdout or not raw.is_file():
         raise ExtractError(f"magic extraction failed in {run_dir} (exit {r.returncode})")
     try:
-        for suffix, opts in VARIANTS.items():
-            text, s = pex_reduce.reduce(raw.read_text(), cell, pins, series_r=series_r, **opts)
+        for suffix, opts in variants.items():
+            text, s = pex_reduce.reduce(raw.read_text(), cell, pins, series_r=series_r,
+                                        blackboxes=blackboxes, **opts)
             (run_dir / f"{cell}_pex{suffix}.spice").write_text(text)
             if suffix == "":
                 summary = s

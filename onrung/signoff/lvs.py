@@ -73,8 +73,7 @@ def run_lvs(gds, cdl, topcell: str, run_dir, timeout: float = 900, extra_args=()
            f"--topcell={topcell}", f"--run_dir={run_dir}", "--run_mode=deep", *extra_args]
     t0 = time.monotonic()
     try:
-        r = subprocess.run(cmd, cwd=run_dir, env=kit.tool_env(), capture_output=True, text=True,
-                           timeout=timeout, stdin=subprocess.DEVNULL)
+        r = kit.run_tool(cmd, cwd=run_dir, timeout=timeout)
     except subprocess.TimeoutExpired as e:
         raise LvsCrash(f"LVS timed out after {timeout} s ({gds})") from e
     log = run_dir / "onrung_lvs.out"
@@ -94,11 +93,41 @@ def run_lvs(gds, cdl, topcell: str, run_dir, timeout: float = 900, extra_args=()
     for name, diff in fd.items():
         if not gate("lvs.finger_diff").passes(diff):
             reasons.append(f"device {name}: layout fingers differ from the CDL by {diff:+d}")
+    reasons += passive_param_diffs(res.get("devices", []))
     match = gate("lvs.mismatches").passes(len(reasons))
     ext = sorted(run_dir.glob("*_extracted.cir"))
     return LvsResult(match=match, reasons=reasons, counts=res.get("counts", {}), lvsdb=dbs[0],
                      log=log, run_dir=run_dir, seconds=dt, deck_says=deck,
                      extracted=ext[0] if ext else None, devices=res.get("devices", []))
+
+
+#: passive device classes whose sizes we compare ourselves (the kit deck compares a MIM's
+#: area and perimeter only, and an rppd's w/l without a stated tolerance): class -> params
+PASSIVE_PARAMS = {"rppd": ("w", "l", "b", "m"), "cap_cmim": ("w", "l", "m")}
+
+
+def passive_param_diffs(devices: list[dict]) -> list[str]:
+    """Reasons a paired rppd or cap_cmim differs in size between layout and CDL (gate
+    ``lvs.param_rel``: relative difference of w, l, b, m); an unpaired one is a reason too."""
+    g = gate("lvs.param_rel")
+    out = []
+    for d in devices:
+        cls = str(d.get("class", "")).lower()
+        if cls not in PASSIVE_PARAMS:
+            continue
+        lp, sp = d.get("layout_params"), d.get("schematic_params")
+        name = f"{cls} {d.get('layout', '-')}/{d.get('schematic', '-')}"
+        if not lp or not sp:
+            out.append(f"{name}: not paired")
+            continue
+        for k in PASSIVE_PARAMS[cls]:
+            a, b = lp.get(k), sp.get(k)
+            if a is None or b is None:
+                continue
+            rel = (a - b) / b if b else (0.0 if a == b else float("inf"))
+            if not g.passes(rel):
+                out.append(f"{name}: {k} layout {a:g} vs CDL {b:g}")
+    return out
 
 
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -17,6 +17,8 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+#: passive kit devices kept as Magic writes them (terminal count, parameters written back)
+PASSIVES = {"rppd": (3, ("w", "l")), "cap_cmim": (2, ("w", "l"))}
 _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -74,9 +76,15 @@ class Finger:
     params: dict[str, float]
 
 
-def flatten(subs: dict[str, Subckt], top: str):
-    """Flat fingers, capacitors and resistors of cell ``top`` on its port/net names."""
+def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
+            blackboxes=(), boxes: list | None = None):
+    """Flat fingers, capacitors and resistors of cell ``top`` on its port/net names;
+    kit passive devices (PASSIVES) are appended to ``passives`` as (model, nets, params),
+    calls of ``blackboxes`` (cells Magic saw as abstract views: spirals) to ``boxes`` as
+    (cell, nets), without descending into them."""
     fingers: list[Finger] = []
+    passives = [] if passives is None else passives
+    boxes = [] if boxes is None else boxes
     caps: list[tuple[str, str, float]] = []
     ress: list[tuple[str, str, float]] = []
 
@@ -99,9 +107,17 @@ def flatten(subs: dict[str, Subckt], top: str):
                 kv = {k.lower(): v for k, v in (t.split("=", 1) for t in tok[1:] if "=" in t)}
                 model = args[-1]
                 nodes = args[:-1]
-                if model in DEVICES:
+                if model in blackboxes:
+                    boxes.append((model, [net(n) for n in nodes]))
+                elif model in DEVICES:
                     d, g, s, b = (net(n) for n in nodes)
                     fingers.append(Finger(path, model, d, g, s, b, {k: num(v) for k, v in kv.items()}))
+                elif model in PASSIVES:
+                    nterm, keys = PASSIVES[model]
+                    if len(nodes) != nterm:
+                        raise ValueError(f"{model} with {len(nodes)} terminals: {' '.join(tok)}")
+                    passives.append((model, [net(n) for n in nodes],
+                                     {k: num(kv[k]) for k in keys}))
                 elif model in subs:
                     child = subs[model]
                     cpath = f"{path}/{tok[0]}" if path else tok[0]
@@ -150,18 +166,26 @@ def per_finger(fingers: list[Finger]) -> list[dict]:
 
 def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
            series_r: dict[str, float] | None = None, pre_layout: int = 1,
-           fingers_apart: bool = False) -> tuple[str, dict]:
+           fingers_apart: bool = False, blackboxes: dict | None = None) -> tuple[str, dict]:
     """Return (simulation subckt text named ``top`` with ``pins`` in order, summary).
 
     ``pre_layout`` is written on every device (docs/extraction.md says why 1);
     ``fingers_apart`` keeps Magic's one-device-per-finger (comparison view only).
 
     ``series_r`` (pin -> ohm): a lumped resistor between the pin and the rest of
-    its net (the net's devices and capacitors move to node ``<pin>_int``)."""
+    its net (the net's devices and capacitors move to node ``<pin>_int``; black-box
+    calls stay on the pin's node).
+
+    ``blackboxes`` (cell -> subcircuit text): cells extracted as black boxes (a spiral,
+    whose metal Magic would merge into one node); each call is kept and the cell's model
+    subcircuit (same name and ports) is written inside the reduced cell."""
+    blackboxes = dict(blackboxes or {})
     subs, _ = parse(text)
     if top not in subs:
         raise ValueError(f"extracted netlist holds no cell {top!r}")
-    ports, fingers, caps, ress = flatten(subs, top)
+    passives: list = []
+    boxes: list = []
+    ports, fingers, caps, ress = flatten(subs, top, passives, blackboxes, boxes)
     missing = [p for p in pins if p not in ports]
     if missing:
         raise ValueError(f"extracted {top} lacks pin(s) {', '.join(missing)} (ports: {' '.join(ports)})")
@@ -175,14 +199,26 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
         caps = [(ren.get(a, a), ren.get(b, b), c) for a, b, c in caps]
         ress = [(ren.get(a, a), ren.get(b, b), r) for a, b, r in ress]
         ress += [(p, ren[p], r) for p, r in sorted(series_r.items())]
+        passives = [(m, [ren.get(n, n) for n in nets], kv) for m, nets, kv in passives]
+        # black boxes stay on the pin side: a net labelled at a black box's port (the
+        # gain cell's src, labelled at its spiral) gets its wiring R between the box and
+        # the devices
     how = "one device per finger" if fingers_apart else "fingers merged per drawn device"
     out = [f"* {top}: extracted by Magic, {how}, pre_layout={pre_layout} (onrung.signoff.pex_reduce)",
            f".subckt {top} {' '.join(pins)}"]
+    for name in sorted({m for m, _ in boxes}):
+        out.append(blackboxes[name].strip())
+    for i, (model, nets) in enumerate(boxes):
+        out.append(f"XB{i} {' '.join(nets)} {model}")
     for i, d in enumerate(devs):
         out.append(f"XD{i} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} w={d['w'] * 1e6:.4f}u "
                    f"l={d['l'] * 1e6:.4f}u ng={d['ng']} m=1 ad={d['ad']:.6g} as={d['as']:.6g} "
                    f"pd={d['pd']:.6g} ps={d['ps']:.6g}" + (" rfmode=1" if rfmode else "")
                    + f" pre_layout={pre_layout}")
+    for i, (model, nets, kv) in enumerate(passives):
+        out.append(f"XP{i} {' '.join(nets)} {model} "
+                   + " ".join(f"{k}={v * 1e6:.4f}u" for k, v in kv.items())
+                   + (" b=0 m=1" if model == "rppd" else ""))
     ctot: dict[str, float] = defaultdict(float)
     nc = 0
     for a, b, c in caps:
@@ -199,6 +235,9 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
                "device_sizes": sorted((round(d["w"] * 1e6, 4), d["ng"]) for d in devs), "caps": nc, "resistors": len(ress),
                "c_total_fF": {k: round(v * 1e15, 3) for k, v in sorted(ctot.items())
                               if k in pins or k.removesuffix("_int") in pins},
-               "series_r_ohm": series_r}
+               "series_r_ohm": series_r,
+               "passives": sorted([m] + [round(v * 1e6, 4) for v in kv.values()]
+                                  for m, _, kv in passives),
+               "blackboxes": [[m] + nets for m, nets in boxes]}
     # names with '/' or '#' are legal ngspice node names; keep them
     return "\n".join(out) + "\n", summary

@@ -1,7 +1,7 @@
 """Gain cell bench: operating point and Y/S parameters -> Id, gm, Cin, Cout.
 
 Figures (CACE-like names used by the spec table):
-  id    drain current of the cell, mA (current through the src pin)
+  id    drain current of the cell, mA (through the output choke from the drain supply)
   gm    Re(Y21) at the gm row's f_GHz, mS (effective transconductance of the cascode)
   cin   Im(Y11)/omega at the cin row's f_GHz, fF (what the gate line sees)
   cout  Im(Y22)/omega at the cout row's f_GHz, fF (what the drain line sees)
@@ -11,11 +11,11 @@ specification table (:meth:`Conditions.from_spec`), never from constants here; e
 result carries the conditions it was measured at, and the checker compares them
 with the table again.
 
-The cell is biased as the amplifier biases it: a current mirror whose replica is one
-instance of the cascode (CS and CG devices, same w, l, ng, rfmode), fed by
-Iref = Id / n_inst, so that the replica's CS device works at the cell's own Vds, so
-corners move gm and Id the way they will in the amplifier, not the way a fixed gate
-voltage would.  The replica, Iref, the bias tees, DC blocks and ports are bench-only.
+The cell is biased as the amplifier biases it: by the enable-and-bias cell
+(onrung.cells.bias, enabled), whose cascode replica mirrors its reference current into
+the cell by the finger ratio and whose driver sets the cascode gate; so corners and
+mismatch move gm and Id the way they will in the amplifier.  The bias tees, DC blocks,
+ports and supplies are bench-only.
 DC blocks are 100 uF and chokes 10 mH: 1 F / 1 H shifted Cout by 0.2 fF (numerical,
 KITNOTES), these do not (tested).
 """
@@ -31,6 +31,8 @@ from onrung import jinja, sim, spec as spec_mod
 from onrung.cells.gain_cell import TEMPLATES, GainCellParams
 
 BLOCK = "gain_cell"
+#: how the bench biases the cell (recorded with every result; the table's conditions say the same)
+BIAS = "enable-and-bias cell (onrung.cells.bias), en high"
 NPTS, FSTART, FSTOP = 200, 0.1e9, 20e9     # 100 MHz steps: every row frequency is a point
 C_BLOCK, L_CHOKE = "100u", "10m"
 
@@ -39,8 +41,6 @@ C_BLOCK, L_CHOKE = "100u", "10m"
 class Conditions:
     """What the bench applies, read from the spec table."""
     vdd: float                 # V
-    vcas: float                # V
-    id_bias: float             # A, the current the mirror sets
     z0: float                  # ohm
     f_gm: float                # Hz
     f_cin: float               # Hz
@@ -56,31 +56,32 @@ class Conditions:
         f = {fig: s.row(name).conditions["f_GHz"] * 1e9
              for fig, name in (("gm", "gain_cell.gm"), ("cin", "gain_cell.cin"),
                                ("cout", "gain_cell.cout"))}
-        return cls(vdd=float(c["vdd_V"]), vcas=float(c["vcas_V"]), id_bias=c["id_bias_mA"] * 1e-3,
-                   z0=float(c["z0_ohm"]), f_gm=f["gm"], f_cin=f["cin"], f_cout=f["cout"],
+        return cls(vdd=float(c["vdd_V"]), z0=float(c["z0_ohm"]), f_gm=f["gm"], f_cin=f["cin"], f_cout=f["cout"],
                    corners=tuple(c["corners"]), corner_defs=s.corners(), mc=dict(c["mc"]))
 
     def record(self, corner: str, p: GainCellParams) -> dict:
         """The conditions of one run, as stored with its result."""
         base = corner[3:] if corner.startswith("mc_") else corner
-        return {"corner": dict(self.corner_defs[base]), "vdd_V": self.vdd, "vcas_V": self.vcas,
-                "iref_A": self.iref(p), "z0_ohm": self.z0, "f_gm_GHz": self.f_gm / 1e9,
+        return {"corner": dict(self.corner_defs[base]), "vdd_V": self.vdd, "bias": BIAS,
+                "z0_ohm": self.z0, "f_gm_GHz": self.f_gm / 1e9,
                 "f_cin_GHz": self.f_cin / 1e9, "f_cout_GHz": self.f_cout / 1e9}
-
-    def iref(self, p: GainCellParams) -> float:
-        return self.id_bias / p.n_inst
 
 
 def deck(p: GainCellParams, cell_netlist: str, corner: str = "tt", view: str = "schematic",
-         seed: int | None = None, cond: Conditions | None = None) -> str:
+         seed: int | None = None, cond: Conditions | None = None,
+         bias_netlist: str | None = None) -> str:
     cond = cond or Conditions.from_spec()
     c = cond.corner_defs[corner]
     mos = c["mos"] + ("_mismatch" if seed is not None else "")
-    bias = {"vdd": cond.vdd, "vcas": cond.vcas, "iref": f"{cond.iref(p):.6g}",
-            "w_ref": p.w_inst("cs"), "w_ref_cg": p.w_inst("cg"), "l": p.l, "ng_ref": p.ng}
+    res = c["res"] + ("_mismatch" if seed is not None else "")
+    cap = c["cap"] + ("_mismatch" if seed is not None else "")
+    from onrung.cells import bias as bias_cell
+    bias_cell.check_replica(bias_cell.BiasParams(), p)
+    bias = {"vdd": cond.vdd}
     return jinja.render(TEMPLATES, "bench_ys.j2", view=view, corner=corner, seed=seed,
-                        mos=mos, res=c["res"], cap=c["cap"], temp=c["temp"], z0=cond.z0,
+                        mos=mos, res=res, cap=cap, temp=c["temp"], z0=cond.z0,
                         cell_netlist=cell_netlist.strip(), b=bias, npts=NPTS, fstart=FSTART,
+                        bias_netlist=(bias_netlist or bias_cell.spice_subckt(bias_cell.BiasParams())).strip(),
                         fstop=FSTOP, cblock=C_BLOCK, lchoke=L_CHOKE)
 
 
@@ -91,20 +92,13 @@ def _printed(out: str, name: str) -> float:
     return float(m.group(1))
 
 
-def _at(f: np.ndarray, f0: float) -> int:
-    i = int(np.argmin(abs(f - f0)))
-    if abs(f[i] - f0) > 1e-6 * f0:
-        raise sim.SimError(f"the sweep has no point at {f0 / 1e9:g} GHz (nearest {f[i] / 1e9:g})")
-    return i
-
-
 def measure(run: sim.Run, cond: Conditions) -> dict[str, float]:
     d = sim.read_wrdata(run.path("sparam.txt"))
     f = d["frequency"]
     s = np.empty((len(f), 2, 2), complex)
     s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1] = d["s_1_1"], d["s_1_2"], d["s_2_1"], d["s_2_2"]
     y = sim.s_to_y(s, cond.z0)
-    i_gm, i_in, i_out = _at(f, cond.f_gm), _at(f, cond.f_cin), _at(f, cond.f_cout)
+    i_gm, i_in, i_out = sim.index_at(f, cond.f_gm), sim.index_at(f, cond.f_cin), sim.index_at(f, cond.f_cout)
     return {
         "id": _printed(run.stdout, "id_a") * 1e3,
         "vg": _printed(run.stdout, "vg_v"),

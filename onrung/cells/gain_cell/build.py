@@ -7,32 +7,17 @@ output; stale .mag files are deleted before Magic starts (Magic re-reads them).
 from __future__ import annotations
 
 import shutil
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from onrung import kit
+from onrung import magic
+from onrung.magic import LayoutError, LayoutRun  # noqa: F401 (re-exported)
 from onrung.cells.gain_cell import CELL, GainCellParams, cdl_subckt
-from onrung.cells.gain_cell.layout import magic_tcl, plan
+from onrung.cells.gain_cell.layout import drawing
+from onrung.cells.spiral.layout import write_gds
 
 REPO = Path(__file__).resolve().parents[3]
 BUILD = REPO / "build"
-
-
-class LayoutError(RuntimeError):
-    """Magic did not produce the layout (tool error, generator check failed)."""
-
-
-@dataclass
-class LayoutRun:
-    gds: Path
-    cdl: Path
-    cell: str
-    run_dir: Path
-    size_um: tuple
-    seconds: float
-    faults: frozenset = field(default_factory=frozenset)
 
 
 def run_dir_for(faults=frozenset(), root: Path | None = None) -> Path:
@@ -44,46 +29,19 @@ def run_dir_for(faults=frozenset(), root: Path | None = None) -> Path:
     return root / "faults" / "+".join(sorted(faults))
 
 
-def _clean(run_dir: Path) -> None:
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for pat in ("*.mag", "*.gds", "*.ext", "magic.log"):
-        for f in run_dir.glob(pat):
-            f.unlink()
-
-
 def build_gds(p: GainCellParams, run_dir=None, faults=frozenset(), timeout: float = 300) -> LayoutRun:
     """Draw the cell with Magic in ``run_dir``; return the GDS, the matching CDL and timing.
 
     The CDL is rendered from the same parameters (``cdl_subckt``); faults change
     only the layout, never the schematic.
     """
-    kit.require("magic")
     faults = frozenset(faults)
     run_dir = Path(run_dir) if run_dir else run_dir_for(faults)
-    _clean(run_dir)
-    script = run_dir / "draw.tcl"
-    script.write_text(magic_tcl(p, run_dir, faults))
-    cdl = run_dir / f"{CELL}.cdl"
-    cdl.write_text(cdl_subckt(p))
-    t0 = time.monotonic()
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
-    try:
-        r = subprocess.run(cmd, cwd=run_dir, env=kit.tool_env(), capture_output=True,
-                           text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as e:
-        raise LayoutError(f"magic timed out after {timeout} s in {run_dir}") from e
-    dt = time.monotonic() - t0
-    log = run_dir / "magic.log"
-    log.write_text(r.stdout + "\n--- stderr ---\n" + r.stderr)
-    gds = run_dir / f"{CELL}.gds"
-    errs = [ln for ln in (r.stdout + r.stderr).splitlines() if "ONRUNG_ERROR" in ln]
-    if errs:
-        raise LayoutError(f"layout check failed: {errs[0]} (see {log})")
-    if r.returncode != 0 or "ONRUNG_DONE" not in r.stdout or not gds.is_file():
-        tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
-        raise LayoutError(f"magic exit {r.returncode}, no finished GDS in {run_dir}:\n{tail}")
-    return LayoutRun(gds=gds, cdl=cdl, cell=CELL, run_dir=run_dir,
-                     size_um=plan(p, faults).size, seconds=dt, faults=faults)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ls_gds = run_dir / "drawn" / f"{p.ls.cell_name}.gds"    # the drawn spiral, swapped in
+    write_gds(p.ls, ls_gds)
+    return magic.build(drawing(p, faults), cdl_subckt(p), run_dir, faults, timeout=timeout,
+                       swaps={p.ls.cell_name: ls_gds})
 
 
 def clear(run_dir: Path) -> None:

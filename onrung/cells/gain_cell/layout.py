@@ -39,10 +39,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from onrung.cells.gain_cell import CELL, GainCellParams
+from onrung.magic import GRID, Drawing, Place, Rect, Stub, script, snap  # noqa: F401 (re-exported)
 
 FAULTS = frozenset({"short", "open", "spacing", "no_ring", "ring_gap", "ring_bare", "pin_swap"})
 
-GRID = 0.005          # manufacturing grid, um
 RING_W = 0.70         # guard ring width (Activ+pSD, two contact columns), um
 MARGIN = 1.00         # ring inner edge to the nearest bus / device, um
 BUS_W = 1.00          # in / vcas gate bus width, um
@@ -51,34 +51,16 @@ INST_GAP = 0.31       # Activ to Activ between neighbouring instances, um
 BAND_GAP = 0.60       # Metal3 band to band (>= Mn.f wide-metal space), um
 RING_CONT_INSET = 0.10  # ring contact area inset: Cnt.c 0.07 (Activ), Cnt.g2 0.09 (pSD)
 VIA_INSET = 0.05      # via area inset from a metal edge (endcap rules V*.c1), um
-
-
-def snap(x: float) -> float:
-    return round(round(x / GRID) * GRID, 4)
-
-
-@dataclass(frozen=True)
-class Rect:
-    x0: float
-    y0: float
-    x1: float
-    y1: float
-
-    def __post_init__(self):
-        if not (self.x1 > self.x0 and self.y1 > self.y0):
-            raise ValueError(f"empty rectangle {self}")
-
-    def tcl(self) -> str:
-        return (f"box values {snap(self.x0):.3f}um {snap(self.y0):.3f}um "
-                f"{snap(self.x1):.3f}um {snap(self.y1):.3f}um")
-
-    @property
-    def w(self) -> float:
-        return self.x1 - self.x0
-
-    @property
-    def h(self) -> float:
-        return self.y1 - self.y0
+TV_INSET = 0.50       # TopVia1 / TopVia2 area inset (TopMetal enclosure of TopVia2: TV2.c/d 0.5)
+# source inductor placement (see _source_inductor)
+LS_CLEAR = 1.0        # transistors' ring to the LA stack
+LS_STACK_W = 4.0      # LA stack width
+LS_STACK_H = 3.6      # LA stack height (TM1.b / TM2.b to the LB stack, 5.1 um lead pitch)
+LS_STACK_GAP = 2.5    # LA stack to LB stack (TM2.b 2.0)
+LS_STACK_B = 3.0      # LB stack width (its height is the lead width)
+LS_LEAD_IN = 1.5      # LB stack to the spiral's edge
+LS_OVERLAP = 0.5      # route TopMetal2 overlap onto the spiral's lead end
+LS_PORT = 1.0         # length of a lead end in the stub
 
 
 @dataclass
@@ -125,7 +107,12 @@ class Plan:
     paint: list = field(default_factory=list)    # (magic type, Rect)
     erase: list = field(default_factory=list)    # (magic type, Rect)
     labels: list = field(default_factory=list)   # (name, magic layer, Rect)
+    texts: list = field(default_factory=list)    # internal net names (name, magic layer, Rect)
     ring_outer: Rect = None
+    core_size: tuple = (0.0, 0.0)
+    stub: Stub = None                            # the source inductor, as Magic sees it
+    spiral_at: tuple = (0.0, 0.0)                # its centre (cell origin)
+    bbox: Rect = None                            # the whole cell (the spiral reaches below y = 0)
     size: tuple = (0.0, 0.0)
 
 
@@ -209,7 +196,7 @@ def plan(p: GainCellParams, faults=frozenset()) -> Plan:
     rx1 = snap(xR + MARGIN + RING_W)
     ry1 = snap(y_vc1 + MARGIN + RING_W)
     pl.ring_outer = Rect(rx0, ry0, rx1, ry1)
-    pl.size = (snap(rx1 - rx0), snap(ry1 - ry0))
+    pl.core_size = (snap(rx1 - rx0), snap(ry1 - ry0))
     ring = [Rect(rx0, ry0, rx1, ry0 + RING_W), Rect(rx0, ry1 - RING_W, rx1, ry1),
             Rect(rx0, ry0, rx0 + RING_W, ry1), Rect(rx1 - RING_W, ry0, rx1, ry1)]
     if "no_ring" not in faults:
@@ -232,10 +219,11 @@ def plan(p: GainCellParams, faults=frozenset()) -> Plan:
     n_in, n_vcas = ("vcas", "in") if "pin_swap" in faults else ("in", "vcas")
     L((n_in, "metal2", Rect(in_bus.x0, in_bus.y0, in_bus.x0 + 0.5, in_bus.y0 + 0.5)))
     L((n_vcas, "metal2", Rect(vc_bus.x0, vc_bus.y1 - 0.5, vc_bus.x0 + 0.5, vc_bus.y1)))
-    L(("src", "metal3", Rect(src_band.x0, src_band.y0, src_band.x0 + 0.5, src_band.y0 + 0.5)))
     L(("out", "metal3", Rect(out_band.x0, out_band.y1 - 0.5, out_band.x0 + 0.5, out_band.y1)))
     if "no_ring" not in faults:
         L(("sub", "metal1", Rect(rx0 + 0.1, ry0 + 0.1, rx0 + 0.6, ry0 + 0.6)))
+
+    _source_inductor(pl, src_band, xR, rx1)
 
     # --- planted faults
     if "short" in faults:      # Metal1 bridge: CS instance 0, strip 0 (src) to strip 1 (mid)
@@ -253,8 +241,93 @@ def plan(p: GainCellParams, faults=frozenset()) -> Plan:
     return pl
 
 
-def _tcl_str(s) -> str:
-    return "{" + str(s) + "}"
+def _source_inductor(pl: Plan, src_band: Rect, xR: float, rx1: float) -> None:
+    """Place the source inductor right of the transistors' ring, ports facing them, and
+    route it: LA to the src band, LB down to Metal1 and into both substrate rings.
+
+        ring | LA stack (M3..TM2) | LB stack (M1..TM2) | spiral (west ports: LA north, LB south)
+    The src band's Metal3..Metal5 run right across the ring to the LA stack, TopMetal2 from
+    there to LA; LB's TopMetal2 drops through its stack to Metal1, which joins the spiral's
+    substrate tie ring (west side) and the transistors' ring (bottom right corner).
+    The spiral is a stub to Magic (its lead ends and a piece of its tie ring, as ports); the
+    drawn spiral replaces it in the GDS."""
+    from onrung.cells.spiral import spiral
+    from onrung.cells.spiral.geometry import TAP_W
+    p = pl.p
+    g = spiral(p.ls)
+    H = g.bbox[2]
+    w = p.ls.w
+    la, lb = g.ports["LA"], g.ports["LB"]
+    P = pl.paint.append
+    la_st = Rect(rx1 + LS_CLEAR, 0, rx1 + LS_CLEAR + LS_STACK_W, 1)    # x only, y below
+    lb_x0 = snap(la_st.x1 + LS_STACK_GAP)
+    sl = snap(lb_x0 + LS_STACK_B + LS_LEAD_IN)                          # spiral's left edge
+    y_src = (src_band.y0 + src_band.y1) / 2
+    xs, ys = snap(sl + H), snap(y_src - la[1])
+    pl.spiral_at = (xs, ys)
+    y_la, y_lb = ys + la[1], ys + lb[1]
+    la_st = Rect(la_st.x0, snap(y_la - LS_STACK_H / 2), la_st.x1, snap(y_la + LS_STACK_H / 2))
+    lb_st = Rect(lb_x0, snap(y_lb - w / 2), snap(lb_x0 + LS_STACK_B), snap(y_lb + w / 2))
+    # src band -> LA stack (Metal3..Metal5 across the ring), stack up to TopMetal2, on to LA
+    ext = Rect(xR - 0.5, src_band.y0, la_st.x0 + 1.0, src_band.y1)
+    for t in ("m3", "m4", "m5"):
+        P((t, ext))
+    P(("via3", ext.inset(VIA_INSET)))
+    P(("via4", ext.inset(VIA_INSET)))
+    _stack(P, la_st, 3, 7)
+    # the internal net src, named at the spiral's side: the extraction's src resistance is
+    # then the wiring from the spiral's port to the transistors' sources
+    pl.texts.append(("src", "metal3", Rect(la_st.x0, la_st.y0, la_st.x0 + 0.5, la_st.y0 + 0.5)))
+    P(("metal7", Rect(la_st.x0, snap(y_la - w / 2), sl + LS_OVERLAP, snap(y_la + w / 2))))
+    # LB: TopMetal2 to its stack, down to Metal1
+    _stack(P, lb_st, 1, 7)
+    P(("metal7", Rect(lb_st.x0, snap(y_lb - w / 2), sl + LS_OVERLAP, snap(y_lb + w / 2))))
+    # Metal1 ground: the transistors' ring (bottom right corner) -> LB stack -> spiral tie ring
+    m1 = [sh for sh in g.tap if sh.layer == "Metal1"]
+    west = min(m1, key=lambda sh: min(x for x, _ in sh.poly))
+    wx0 = min(x for x, _ in west.poly)
+    wx1 = wx0 + TAP_W
+    P(("m1", Rect(rx1 - RING_W, min(snap(y_lb - w / 2), 0.0), snap(xs + wx1),
+                  max(snap(y_lb + w / 2), RING_W))))
+    # the stub: what Magic sees of the spiral (cell coordinates: centred on the spiral)
+    pl.stub = Stub(p.ls.cell_name, xs, ys, paint=(
+        ("metal7", Rect(-H, la[1] - w / 2, -H + LS_PORT, la[1] + w / 2)),
+        ("metal7", Rect(-H, lb[1] - w / 2, -H + LS_PORT, lb[1] + w / 2)),
+        ("m1", Rect(wx0, lb[1] - w / 2, wx1, lb[1] + w / 2))),
+        labels=(("LA", "metal7", Rect(-H, la[1] - w / 2, -H + LS_PORT, la[1] + w / 2)),
+                ("LB", "metal7", Rect(-H, lb[1] - w / 2, -H + LS_PORT, lb[1] + w / 2)),
+                ("sub", "metal1", Rect(wx0, lb[1] - w / 2, wx1, lb[1] + w / 2))))
+    x1 = snap(xs + H)
+    y0 = min(0.0, snap(ys - H))
+    y1 = max(pl.core_size[1], snap(ys + H))
+    pl.size = (x1, snap(y1 - y0))
+    pl.bbox = Rect(0.0, y0, x1, y1)
+
+
+def _stack(P, r: Rect, lo: int, hi: int) -> None:
+    """Metals lo..hi over r with their vias (Magic cuts the arrays)."""
+    names = {1: "m1", 2: "m2", 3: "m3", 4: "m4", 5: "m5", 6: "metal6", 7: "metal7"}
+    for m in range(lo, hi + 1):
+        P((names[m], r))
+    for v in range(lo, hi):
+        P((f"via{v}", r.inset(VIA_INSET if v < 5 else TV_INSET)))
+
+
+def drawing(p: GainCellParams, faults=frozenset()) -> Drawing:
+    """The cell as a :class:`onrung.magic.Drawing` (pure function of the parameters)."""
+    pl = plan(p, faults)
+    d = Drawing(CELL, size=pl.size, notes=[f"params: {p}", f"faults: {sorted(pl.faults)}"])
+    for name, dev in (("cs", pl.cs), ("cg", pl.cg)):
+        side = "topc 0 botc 1"      # gate contacts at the bottom; the CG row is placed flipped
+        d.gencells.append((f"g_{name}", f"sg13g2::sg13_lv_nmos w {dev.wf} l {p.l} m 1 "
+                           f"nf {p.ng} {side} conn_gates 1 guard 0 doports 0 full_metal 1"))
+    for x in pl.x_inst:
+        d.places.append(Place("g_cs", x, pl.y_cs, pl.cs.width, pl.cs.height))
+        d.places.append(Place("g_cg", x, pl.y_cg, pl.cg.width, pl.cg.height, "v"))
+    d.paint, d.erase, d.labels = list(pl.paint), list(pl.erase), list(pl.labels)
+    d.texts = list(pl.texts)
+    d.stubs = [pl.stub]
+    return d
 
 
 def magic_tcl(p: GainCellParams, out_dir, faults=frozenset()) -> str:
@@ -264,62 +337,7 @@ def magic_tcl(p: GainCellParams, out_dir, faults=frozenset()) -> str:
     ``magic -dnull -noconsole -rcfile <kit magicrc> script.tcl``.  The script prints
     ``ONRUNG_DONE`` at its end and ``ONRUNG_ERROR ...`` on any check that fails.
     """
-    pl = plan(p, faults)
-    out_dir = Path(out_dir)
-    gds = out_dir / f"{CELL}.gds"
-    lines = [
-        f"# {CELL}: generated by onrung.cells.gain_cell.layout; do not edit",
-        f"# params: {p}",
-        f"# faults: {sorted(pl.faults)}",
-        "drc off",
-        "crashbackups stop",
-        "snap internal",
-        "proc onrung_fail {msg} { puts stderr \"ONRUNG_ERROR $msg\"; puts \"ONRUNG_ERROR $msg\"; quit -noprompt }",
-        "proc onrung_near {a b} { expr {abs($a - $b) < 0.003} }",
-        "proc onrung_place {g x y orient ew eh} {",
-        "    box values ${x}um ${y}um ${x}um ${y}um",
-        "    if {$orient eq \"\"} { set i [getcell $g] } else { set i [getcell $g $orient] }",
-        "    if {$i eq \"\"} { onrung_fail \"getcell $g failed\" }",
-        "    select cell $i",
-        "    lassign [box values] bx0 by0 bx1 by1",
-        "    select clear",
-        "    if {![onrung_near $bx0 $x] || ![onrung_near $by0 $y] ||"
-        " ![onrung_near [expr {$bx1-$bx0}] $ew] || ![onrung_near [expr {$by1-$by0}] $eh]} {",
-        "        onrung_fail \"instance $i of $g at ($bx0 $by0 $bx1 $by1), expected $x $y size $ew x $eh\"",
-        "    }",
-        "    return $i",
-        "}",
-        f"load {CELL} -force",
-        "box values 0 0 0 0",
-    ]
-    for name, d in (("cs", pl.cs), ("cg", pl.cg)):
-        side = "topc 0 botc 1"      # gate contacts at the bottom; the CG row is placed flipped
-        lines.append(
-            f"set g_{name} [magic::gencell_makecell sg13g2::sg13_lv_nmos w {d.wf} l {p.l} m 1 "
-            f"nf {p.ng} {side} conn_gates 1 guard 0 doports 0 full_metal 1]")
-    lines.append(f"load {CELL}")
-    lines.append("box values 0 0 0 0")
-    for x in pl.x_inst:
-        lines.append(f"onrung_place $g_cs {x:.3f} {pl.y_cs:.3f} {{}} {pl.cs.width} {pl.cs.height}")
-        lines.append(f"onrung_place $g_cg {x:.3f} {pl.y_cg:.3f} v {pl.cg.width} {pl.cg.height}")
-    for t, r in pl.paint:
-        lines.append(r.tcl())
-        lines.append(f"paint {t}")
-    for t, r in pl.erase:
-        lines.append(r.tcl())
-        lines.append(f"erase {t}")
-    for idx, (name, layer, r) in enumerate(pl.labels, start=1):
-        lines += [r.tcl(), f"label {name} c {layer}", "select area label",
-                  f"port make {idx}", "select clear"]
-    lines += [
-        "box values 0 0 0 0",
-        "writeall force",
-        f"gds write {_tcl_str(gds)}",
-        f"puts \"ONRUNG_SIZE {pl.size[0]:.3f} {pl.size[1]:.3f}\"",
-        "puts ONRUNG_DONE",
-        "quit -noprompt",
-    ]
-    return "\n".join(lines) + "\n"
+    return script(drawing(p, faults), Path(out_dir) / f"{CELL}.gds")
 
 
 def cell_size(p: GainCellParams) -> tuple[float, float]:

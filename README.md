@@ -5,8 +5,16 @@ It writes SPICE (Jinja2), Magic Tcl and KLayout Python layout, runs the kit's ow
 sign-off (KLayout DRC and LVS), Magic extraction and ngspice benches, and judges
 every figure against one specification table (`spec/onrung.yaml`).
 
-Built today: the cascode gain cell (schematic to signed-off, extracted layout) and
-the spiral-inductor family (layout, DRC, LVS, a stated lumped model and its views).
+Built today, each signed off (kit DRC, kit LVS with device sizes, extraction, re-simulation
+at the table's corners) with its own rows in the table:
+
+- the cascode gain cell with its series source inductor (a spiral of ours);
+- the spiral-inductor family (layout, DRC, LVS, a stated lumped model and its views);
+- the line terminations (rppd to a MIM AC ground; gate line 58 Ω, drain line 94 Ω);
+- the enable-and-bias cell (transistor level: enable logic, reference, cascode replica,
+  isolated gate feed, cascode-gate driver);
+- the pads (GSG group at 100 µm probe pitch, DC pads).
+
 The amplifier rows of the table stay on the `not yet met` list until the amplifier exists.
 
 ## Set-up on a fresh machine: two commands
@@ -33,11 +41,16 @@ must have the `klayout` module (for the kit's run_drc.py / run_lvs.py).
 ```sh
 bin/onrung spiral gds|cdl|spice|s2p --w W --s S --d D --nr N [--port-side south|north|east|west] \
                   [--fmin HZ --fmax HZ --points N] -o FILE
+bin/onrung termination gds|cdl|spice --r OHMS [--f-lo GHZ] -o FILE        # 40..150 ohm
+bin/onrung bias gds|cdl|spice [--<parameter> V ...] -o FILE                 # every BiasParams field
+bin/onrung pad gds|cdl|spice --kind gsg|dc [--size --inset --pitch --feed-w --feed-len \
+               --label --corner] -o FILE
+bin/onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
 bin/onrung flow <step>            # a flow step, as the Makefile runs it
 ```
 
-It runs in the project's venv and sets it up if needed. A geometry the kit rules
-forbid is a clear error (exit 2) and writes no file.
+It runs in the project's venv and sets it up if needed. A value a cell does not support
+or a geometry the kit rules forbid is a clear error (exit 2) and writes no file.
 
 ## Where things are
 
@@ -47,21 +60,27 @@ shared machinery apart.
 | concern | place |
 |---|---|
 | specification table (one) | `spec/onrung.yaml`: rows, conditions (corners, supplies, bias, frequencies), `not_yet_met` (the one list) |
-| gain cell | `onrung/cells/gain_cell/`: `__init__.py` (parameters, netlists), `templates/`, `layout.py` (Magic Tcl), `build.py` (Magic run), `bench.py` |
+| gain cell | `onrung/cells/gain_cell/`: `__init__.py` (parameters, netlists, source inductor), `templates/`, `layout.py` (Magic Tcl), `build.py` (Magic run, spiral swapped in), `bench.py` |
+| terminations | `onrung/cells/termination/`: `__init__.py` (sizing from R, netlists), `layout.py`, `bench.py`, `steps.py` (flow step) |
+| enable-and-bias cell | `onrung/cells/bias/`: `__init__.py`, `templates/`, `layout.py`, `bench.py`, `steps.py` |
+| pads | `onrung/cells/pad/`: `params.py`, `geometry.py`, `layout.py` (KLayout Python), `capacitance.py`, `fieldsolve.py`, `lvs.py` (pad LVS judgment), `views.py`, `bench.py`, `signoff.py`, `steps.py` |
 | spiral inductor | `onrung/cells/spiral/`: `params.py`, `geometry.py` (pure polygons), `layout.py` + `gds_writer.py` (KLayout Python), `signoff.py` (DRC/LVS sweep), `model.py` (lumped model), `numeric.py` (partial inductances), `views.py` (.s2p, SPICE), `report.py` |
 | studies (printed, not gated) | `onrung/studies/tsection_trend.py` |
 | hand analysis | `onrung/sizing.py`, written out in `docs/gain_cell_derivation.md` |
 | ngspice runner | `onrung/sim.py` (corners come from the spec table) |
+| Magic machinery | `onrung/magic.py` (a cell's drawing, its script, the run, stubs for spirals); `onrung/signoff/gds_post.py` (rppd EXTBlock, spiral swap, internal-net texts) |
 | sign-off wrappers | `onrung/signoff/` (`drc.py`, `lvs.py` + `lvsdb_read.py`, `guard_ring.py`, `extract.py`, `pex_reduce.py`) |
 | gates (every pass/fail limit that is not a spec row) | `onrung/gates.py` |
 | flow steps | `onrung/flow.py` (`python -m onrung.flow <step>`), chained by the `Makefile` |
 | the checker | `onrung/checker.py` (`make check`) |
 | kit paths, `nokit`, HOME | `onrung/kit.py` |
 | CLI | `bin/onrung`, `onrung/cli.py` |
-| docs | `docs/`: gain-cell derivation, extraction (and the `pre_layout` choice), spiral layout, spiral model, T-section trend |
+| docs | `docs/`: gain-cell derivation, extraction (the `pre_layout` choice, spirals kept as two-ports), spiral layout, spiral model, T-section trend, terminations, bias-cell derivation, pads |
 
-Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection faults check`.
+Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection
+termination pad bias-sim bias-mc bias-layout faults check`.
 Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
+`build/term_gate/…`, `build/term_drain/…`, `build/bias/…`, `build/pad/…`,
 `build/faults/<fault>/…`, `build/studies/…`; results: `build/results/`. Nothing in
 `build/` is committed.
 
@@ -92,11 +111,22 @@ Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
 | `pin_swap` | the `in` and `vcas` labels swapped in the layout | LVS (names from the lvsdb) |
 | `cdl_pin_swap` | `in` and `vcas` swapped on the CDL's devices | LVS (names from the lvsdb) |
 | `cdl_ng` | the CDL's ng halved (the kit deck does not compare ng) | LVS (our finger count) |
+| `term_narrow` | the gate termination's resistor drawn at half width | `term_gate.r` (extracted) |
+| `term_short` | Metal2 across the gate termination's resistor | LVS |
+| `pad_no_dfpad` | the GSG group's dfpad marker left out | DRC (Slt.c.TM2) |
+| `bias_enable_half` | the enable current source (Mpout) at half its units, netlist | `bias.id_cell_min` |
+| `bias_ratio` | the mirror ratio off by 2 (replica with twice the fingers), netlist | `bias.id_cell_min` |
+| `bias_short` | a Metal1 bridge between two nets of the bias cell | LVS |
+| `bias_spacing` | two Metal1 shapes 0.10 µm apart in the bias cell | DRC |
+| `bias_no_ring` | the bias cell's guard ring left out | guard-ring check |
+| `bias_half_enable` | Mpout drawn with half its units | LVS |
 
 pytest plants more: spiral CDL with d +10 % or a wrong nr (LVS), a TopMetal2 square
 just under TM2.b at a crossing (DRC), ring faults, a wrong CDL width, the model
 comparisons at ×2, ×½, a swapped port and nH taken as pH, a T-section bench with the
-wrong C. Each fault is a generator parameter or a netlist built in its own run
+wrong C; the gain cell's CDL with the source inductor's d +10 % or a turn more (LVS);
+a termination's CDL with another w, l or MIM count (LVS) and its checks at ×2, ×½ and a
+swapped port; the pad's label swap, missing label and S–G short (pad LVS). Each fault is a generator parameter or a netlist built in its own run
 folder; no broken file is committed.
 
 ## Notes

@@ -25,9 +25,35 @@ schematic) is made by `pex_reduce.py`:
 - the effective metal resistance of `out` and `src` is added as a lumped
   series resistor at the pin. `in` and `vcas` get none: their extracted path is
   mostly gate poly, which `rfmode=1` already models — adding it would count it twice.
+  `src` is an internal net now (the source inductor sits on it); Magic knows it by a label
+  placed at the spiral's port (the label is dropped from the GDS: the kit's LVS makes every
+  top-cell label a pin), so its resistance is the wiring from the spiral to the sources;
+- kit passives (rppd, cap_cmim) are kept as Magic writes them, with w and l.
 
 The flow checks that the extracted devices are the schematic's instances
 (w, ng), since the kit's LVS compares parallel devices merged.
+
+## Spirals stay two-ports
+
+Magic has no inductor device: a spiral is plain metal to it, so its two ends would merge
+into one node (KITNOTES). Onrung never shows Magic the spiral:
+
+1. The layout generator draws, in Magic, a **stub** cell with the spiral's name: only its
+   lead ends (TopMetal2, ports `LA`, `LB`) and a piece of its substrate tie ring (Metal1,
+   port `sub`), at the drawn spiral's cell coordinates (`onrung.magic.Stub`). Routes land
+   on the stub's ports.
+2. After Magic writes the GDS, `onrung/signoff/gds_post.py` (KLayout) replaces the stub
+   cell's shapes with the drawn spiral's (`onrung.cells.spiral.layout.write_gds`), so DRC
+   and LVS see the real spiral (LVS: the kit's `inductor` device with w, s, d, nr).
+3. For extraction the stub is declared an abstract view (`property LEFview true`): Magic's
+   `ext2spice` then writes a black-box call `X... src sub sub <spiral>` instead of
+   descending into it (an empty cell would simply be dropped, leaving `src` without a DC
+   path: `tests/test_layout_signoff.py` shows both). `pex_reduce` keeps the call and nests
+   the spiral's lumped-model subcircuit (docs/spiral_model.md) inside the extracted cell.
+
+So the extracted gain cell holds the transistors as drawn, the wiring's R and C, and the
+spiral as its model between `src` and `sub`; a test checks the spiral's ends are distinct
+nets and connect to the right ones.
 
 ## `pre_layout` on the extracted netlist: 1, and why
 

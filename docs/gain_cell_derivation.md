@@ -67,22 +67,33 @@ for wiring:
 
 Cout is read as Im(Y22)/ω at 5 GHz.
 
+## The source inductor
+
+The cell's series source inductor is one of our spirals (`GainCellParams.ls`: w 3 µm,
+s 2.1 µm, d 19.58 µm, one turn, ports facing the transistors; 49 pH and 0.50 Ω DC by its
+model, docs/spiral_model.md), the smallest the family signs off at w = 3 µm (3 mA per µm of
+TopMetal2 at the cell's ~10 mA). KITNOTES measured ~4 dB of S21 and 5 dB of S11 lost to a
+400 pH source inductor (it adds ≈ ωT·Ls of series input resistance: 12 Ω here) and ≤ 1 dB
+for ≤ 100 pH: the gm row's 1 dB allowance above covers it. Measured (tt, schematic): gm
+51.4 → 49.2 mS and Cin 213 → 206 fF when it went in (with the old ideal mirror).
+
+It is in every view: the simulation netlist (the spiral's lumped-model subcircuit nested in
+`gain_cell`), the CDL (the kit's `inductor` device with w, s, d, nr: LVS compares them), the
+layout (Magic draws a stub of its ports; `gds_post.py` swaps the drawn spiral in), and the
+extracted netlist (the stub is a black box to Magic, its model is put back:
+docs/extraction.md).
+
 ## How the bench biases the cell
 
-The amplifier biases each cell from a current mirror (KITNOTES: far steadier
-over Monte Carlo than a fixed gate voltage), so the bench does the same: the
-replica is one instance of the cascode (a CS device and a CG device, each the
-same w, l and ng as one of the cell's n_inst = 6 instances), fed with
-Iref = 9 mA / 6, and drives the gate through an ideal bias tee. Cascode gate
-and drain at 1.2 V. All of these values come from the spec table's
-`conditions.gain_cell`.
+The amplifier biases its cells with the enable-and-bias cell (onrung/cells/bias,
+docs/bias_derivation.md), so the bench does the same: its schematic netlist, enabled, on its
+own supply, sets the gate through the bench's bias tee and drives the cascode gate. Its
+cascode replica is one instance of the cell's cascode (CS 4 × 5 µm, CG 4 × 4 µm fingers,
+l 0.13), so the cell carries Iref × 24/4 fingers ≈ 10.2 mA at tt. The table's
+`conditions.gain_cell.bias` says so and every result records it.
 
-Why a cascode replica: the first bench used a diode-connected replica (1/12 the
-width, ng 2). Its Vds was its Vgs, 0.73 V, while the cell's CS device sits at
-Vds = 0.41 V under the cascode; channel-length modulation and DIBL then put the
-cell 12 % below its target (7.94 mA for 9 mA at tt). Matching the replica's ng
-changed nothing (7.94 mA again); stacking the replica's CG device brings its CS
-device to the cell's Vds and the cell to 9.12 mA (tt), 9.08-9.22 mA over the
-five corners.
-The replica, the current source, bias tees, DC blocks and ports live in the
-bench only; the enable-and-bias cell will replace them.
+History: the first bench used a diode-connected replica (1/12 the width, ng 2). Its Vds was
+its Vgs, 0.73 V, while the cell's CS device sits at Vds = 0.41 V under the cascode;
+channel-length modulation and DIBL then put the cell 12 % low (7.94 mA for 9 mA at tt). A
+cascode replica (CS + CG) fixed that; the bias cell keeps it.
+The bias tees, DC blocks, supplies and ports live in the bench only.
