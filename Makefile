@@ -17,10 +17,11 @@ FLOW   := $(PY) -m onrung.flow
 NPROC  := $(shell nproc 2>/dev/null || echo 2)
 FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng \
           term_narrow term_short pad_no_dfpad \
-          bias_enable_half bias_ratio bias_short bias_spacing bias_no_ring bias_half_enable
+          bias_enable_half bias_ratio bias_short bias_spacing bias_no_ring bias_half_enable \
+          dcblock_short
 
 .PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection \
-        termination pad bias-sim bias-mc bias-layout \
+        termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes sweep \
         check test clean $(addprefix fault-,$(FAULTS))
 
 all: setup
@@ -37,17 +38,22 @@ $(VENV)/.installed: requirements.txt
 
 # --- the flow (each step: python -m onrung.flow <step>)
 flow: signoff sims faults
-signoff: drc lvs guard extract spiral termination pad bias-layout
-sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc
+signoff: drc lvs guard extract spiral termination pad bias-layout dcblock
+sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc amp-size amp-sim amp-mc amp-sizes
 faults: $(addprefix fault-,$(FAULTS))
 
 layout: setup
 	$(FLOW) layout
 drc lvs guard extract: layout
 	$(FLOW) $@
-sim mc spiral spiral-model tsection termination pad bias-sim bias-mc bias-layout: setup
+sim mc spiral spiral-model tsection termination pad bias-sim bias-mc bias-layout dcblock: setup
 	$(FLOW) $@
 sim-extracted: extract
+	$(FLOW) $@
+# the amplifier is built from the cells' extracted views, sized from their measured figures
+amp-size: sim sim-extracted pad dcblock
+	$(FLOW) $@
+amp-sim amp-mc amp-sizes sweep: extract termination bias-layout dcblock
 	$(FLOW) $@
 $(addprefix fault-,$(FAULTS)): setup
 	$(FLOW) $@

@@ -29,10 +29,13 @@ def required_signoff(faults: bool = True) -> list[str]:
     of the terminations, the pads and the enable-and-bias cell (their step modules)."""
     req = GAIN_CELL_SIGNOFF + (FAULT_SIGNOFF if faults else [])
     from onrung.cells.bias import steps as bias
+    from onrung.cells.dcblock import steps as dcb
     from onrung.cells.pad import steps as pad
     from onrung.cells.termination import steps as term
-    for mod in (term, pad, bias):
+    for mod in (term, pad, bias, dcb):
         req += mod.required(faults)
+    from onrung.cells.amplifier import steps as amp
+    req += amp.required()
     try:
         from onrung.cells.spiral import report, signoff as ss
         req += ["spiral sweep finished", "spiral model finished"]
@@ -62,7 +65,7 @@ def _value(row, rec):
 
 
 #: block-condition keys that describe which runs exist, not what a run applies
-RUN_KEYS = ("corners", "views", "mc")
+RUN_KEYS = ("corners", "views", "mc", "sizes")
 
 
 def expected_conditions(spec: spec_mod.Spec, row, corner: str) -> dict:
@@ -109,7 +112,7 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
     print(hdr, file=out)
     print("-" * len(hdr), file=out)
     for row in spec.rows:
-        runs = spec.required_runs(row.block)
+        runs = spec.required_runs(row.block, row.name)
         ok_all, missing = bool(runs), []
         for view, corner in runs:
             rec = next((r for r in recs if r["block"] == row.block and r["view"] == view
@@ -145,8 +148,15 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
         if row.binding and nokit and missing:
             unmet.append((row, "not measured (nokit)"))
         elif row.binding and not ok_all:
+            views_missing = sorted({m.split("/")[0] for m in missing})
+            measured_ok = bool(runs) and len(missing) < len(runs) and all(
+                row.passes(_value(row, rec)[0]) and not conditions_differ(spec, row, rec)
+                for rec in recs if rec["block"] == row.block
+                and (rec["view"], rec["corner"]) in runs)
             why = ("not evaluated" if not runs else
-                   "not measured" if len(missing) == len(runs) else "not met")
+                   "not measured" if len(missing) == len(runs) else
+                   f"met where measured; not measured on view {', '.join(views_missing)}"
+                   if measured_ok else "not met")
             unmet.append((row, why))
     print(file=out)
     bad_signoff = []
@@ -194,6 +204,23 @@ def print_studies(studies: list[dict], out=sys.stdout) -> None:
         elif s["view"] == "tsection":
             print("\nT-section trend (docs/tsection_trend.md; not gated)", file=out)
             print("  " + s["figures"]["verdict"], file=out)
+        elif s["view"] == "amplifier" and s["corner"] == "sizing":
+            print("\namplifier sizing (docs/line_sizing.md; make amp-size prints the spirals)", file=out)
+            for n, z in s["figures"].items():
+                print(f"  {n}: drain Z0dk " + ", ".join(f"{x:.1f}" for x in z["z_drain"])
+                      + f" ohm, R_GL {z['r_gl']:g}, R_DL {z['r_dl']:g} ohm, gate L "
+                      f"{z['L_gate'] * 1e12:.0f} pH, spirals " + ", ".join(
+                          f"{sp['L_model'] * 1e12:.0f}" for sp in z["gate"] + z["drain"]) + " pH", file=out)
+        elif s["view"] == "amplifier" and s["corner"] in ("sizes", "schematic_tt"):
+            figs = s["figures"] if s["corner"] == "sizes" else {"schematic tt": s["figures"]}
+            what = ("the other sizes at tt, extracted cells (the rows bind the table's size; "
+                    "printed, not gated)" if s["corner"] == "sizes" else
+                    "amplifier from the cells' schematic netlists, tt (printed, not gated)")
+            print(f"\n{what}", file=out)
+            keys = ("s21_avg", "s21_ripple", "s11_max", "s22_max", "pdc", "p1db_out", "pae", "t_settle")
+            print(f"  {'':14s}" + "".join(f"{k:>11s}" for k in keys), file=out)
+            for n, f in figs.items():
+                print(f"  {n:14s}" + "".join(f"{f.get(k, float('nan')):11.2f}" for k in keys), file=out)
 
 
 def signoff_records(root: Path) -> list[dict]:

@@ -7,6 +7,8 @@
     onrung pad gds|cdl|spice --kind gsg|dc [--size --inset --pitch --feed-w --feed-len
                   --label --corner] -o FILE
     onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
+    onrung amp --cells N spice|cdl|s2p|sizing [--view schematic|extracted]
+               [--corner tt|ss|ff --temp T] -o FILE
     onrung flow <step> [...]
 
 Every output is written to a temporary file beside FILE and moved into place only
@@ -194,6 +196,44 @@ def _gain_cell(a) -> int:
                       f"{p.w_cg} um, {p.n_inst} x ng {p.ng}; Ls {p.ls.cell_name})")
 
 
+# ------------------------------------------------------------------ amplifier
+AMP_CORNERS = {"tt": ("mos_tt", "res_typ", "cap_typ"), "ss": ("mos_ss", "res_wcs", "cap_wcs"),
+               "ff": ("mos_ff", "res_bcs", "cap_bcs")}
+
+
+def _amp(a) -> int:
+    from onrung.cells import amplifier as A
+    prog = "onrung amp"
+    try:
+        p = A.AmpParams(n=a.cells)
+        if not -55 <= a.temp <= 150:
+            raise ValueError(f"--temp {a.temp} is outside -55..150 C")
+        if a.view == "extracted":
+            from onrung.cells.amplifier.steps import extracted_parts
+            extracted = extracted_parts(p)
+        else:
+            extracted = None
+        A.sizing(p)
+    except (A.AmpError, ValueError) as e:
+        return _refuse(prog, e)
+
+    def write(tmp: Path) -> None:
+        if a.view_kind == "spice":
+            tmp.write_text(A.spice(p, a.view, extracted))
+        elif a.view_kind == "cdl":
+            tmp.write_text(A.cdl(p))
+        elif a.view_kind == "sizing":
+            from onrung import line_sizing as LS
+            tmp.write_text(LS.table(A.sizing(p)) + "\n")
+        else:
+            from onrung.cells.amplifier import bench
+            mos, res, cap = AMP_CORNERS[a.corner]
+            corner = {"mos": mos, "res": res, "cap": cap, "temp": a.temp}
+            bench.write_s2p_for(p, a.view, extracted, corner, tmp)
+    return write_view(prog, a.output, write, f"{a.view_kind} of {p.cell} ({a.view} view"
+                      + (f", {a.corner} {a.temp:g} C" if a.view_kind == "s2p" else "") + ")")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="onrung", description="Onrung: distributed-amplifier compiler "
                                  "for IHP SG13G2")
@@ -230,11 +270,20 @@ def main(argv=None) -> int:
     gp.add_argument("--l", type=float, default=0.13, help="channel length, um")
     gp.add_argument("-o", "--output", required=True)
 
+    ap_ = sub.add_parser("amp", help="the N-cell amplifier: netlists, Touchstone, sizing table")
+    ap_.add_argument("view_kind", choices=("spice", "cdl", "s2p", "sizing"))
+    ap_.add_argument("--cells", type=int, required=True, help="number of gain cells (2..6)")
+    ap_.add_argument("--view", default="schematic", choices=("schematic", "extracted"),
+                     help="the cells' views the amplifier is built from (extracted: the flow's)")
+    ap_.add_argument("--corner", default="tt", choices=tuple(AMP_CORNERS), help="s2p: process corner")
+    ap_.add_argument("--temp", type=float, default=27.0, help="s2p: temperature, C")
+    ap_.add_argument("-o", "--output", required=True)
+
     fl = sub.add_parser("flow", help="a flow step (python -m onrung.flow)")
     fl.add_argument("step", nargs=argparse.REMAINDER)
     a = ap.parse_args(argv)
     handlers = {"spiral": _spiral, "termination": _termination, "bias": _bias, "pad": _pad,
-                "gain-cell": _gain_cell}
+                "gain-cell": _gain_cell, "amp": _amp}
     if a.cmd in handlers:
         return handlers[a.cmd](a)
     from onrung import flow

@@ -19,6 +19,12 @@ Steps (the Makefile chains them; each writes its result under build/results/):
   bias-sim       the enable-and-bias cell's bench at the table's corners (schematic), checks
   bias-mc        its fixed-seed mismatch Monte Carlo
   bias-layout    its layout, DRC, LVS, guard ring, extraction, bench on the extracted view
+  dcblock        the input DC block: layout, DRC, LVS, extraction, bench (both views), check
+  amp-size       the amplifier's sizing for every size, and its inputs against the extraction
+  amp-sim        the table's size at every corner, both views: S, P1dB/PAE, DC power, enable
+  amp-mc         the amplifier's fixed-seed Monte Carlo (the table's mc rows)
+  amp-sizes      the other sizes at tt (extracted cells), printed beside the table
+  sweep          the full forms (1 dB power steps) of amp-sim and amp-sizes
   fault-<name>   one planted fault (FAULTS below)
   check          the checker's table (exit 1 on a miss)
 
@@ -274,12 +280,16 @@ FAULTS = ("mis_size", "short", "open", "spacing", "no_ring", "pin_swap", "cdl_pi
 
 def _cell_steps():
     """Steps and faults of the cells that have their own step module."""
+    from onrung.cells.amplifier import steps as amp
     from onrung.cells.bias import steps as bias
+    from onrung.cells.dcblock import steps as dcb
     from onrung.cells.pad import steps as pad
     from onrung.cells.termination import steps as term
     st = {"termination": term.step, "pad": pad.step, "bias-sim": bias.sim, "bias-mc": bias.mc,
-          "bias-layout": bias.layout}
+          "bias-layout": bias.layout, "dcblock": dcb.step, "amp-size": amp.size,
+          "amp-sim": amp.sim, "amp-mc": amp.mc, "amp-sizes": amp.sizes, "sweep": amp.sweep}
     fl = {**{f: (term.fault, term.fault_record) for f in term.FAULTS},
+          **{f: (dcb.fault, dcb.fault_record) for f in dcb.FAULTS},
           **{f: (pad.fault, pad.fault_record) for f in pad.FAULTS},
           **{f: (bias.fault, bias.fault_record) for f in bias.FAULTS}}
     return st, fl
@@ -307,8 +317,16 @@ def _writes(step: str) -> list[str]:
         return ["study/spiral/model"]
     if step == "termination":
         return [f"{b}/{v}/{c}" for b in ("term_gate", "term_drain") for v, c in s.required_runs(b)]
-    if step == "pad":
-        return [f"pad/{v}/{c}" for v, c in s.required_runs("pad")]
+    if step in ("pad", "dcblock"):
+        return [f"{step}/{v}/{c}" for v, c in s.required_runs(step)]
+    if step in ("amp-sim", "amp-mc"):
+        mc = step == "amp-mc"
+        return [f"amplifier/{v}/{c}" for v, c in s.required_runs("amplifier")
+                if c.startswith("mc_") == mc] + ([] if mc else ["study/amplifier/schematic_tt"])
+    if step == "amp-size":
+        return ["study/amplifier/sizing"]
+    if step == "amp-sizes":
+        return ["study/amplifier/sizes"]
     if step in ("bias-sim", "bias-mc", "bias-layout"):
         view = "extracted" if step == "bias-layout" else "schematic"
         mc = step == "bias-mc"

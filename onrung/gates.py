@@ -72,6 +72,19 @@ GATES: dict[str, Gate] = {g.name: g for g in (
     _g("bias.settle_vs_est", "", "simulated enable settling / first-order estimate "
        "(docs/bias_derivation.md#settling)", min=0.67, max=1.5),
     _g("bias.gm_vs_op", "", "|in-situ Re Y21 / cascode gm from the operating point - 1|", max=0.05),
+    _g("dcblock.c_formula", "", "DC block C (bench) / (n MIMs x area x the kit's C per area at "
+       "the run's cap corner + perimeter) - 1", min=-0.03, max=0.03),
+    _g("amp.sizing_inputs", "", "each sizing input recorded in AmpParams / the same figure "
+       "measured now from the extracted cells - 1 (the lines were sized for these cells)",
+       min=-0.03, max=0.03),
+    _g("amp.s21_vs_ac", "dB", "max over the band |S21 (.sp) - S21 (AC, 2 V(load)/V(source))| "
+       "in dB", max=0.01),
+    _g("amp.gain_vs_s21", "dB", "large-signal bench's gain at its lowest power minus |S21| at "
+       "the p1db row's frequency", min=-0.3, max=0.3),
+    _g("amp.pdc_vs_parts", "", "PDC / (vdd x (cells' drain currents + bias cell's supply "
+       "current, 0 V probes)) - 1", min=-0.01, max=0.01),
+    _g("amp.settle_vs_est", "", "enable settling (1 dB) / (bias cell's first-order estimate "
+       "with the input DC block on its feed + the lines' delay)", min=0.67, max=1.5),
     _g("guard.failures", "findings", "guard-ring findings (gates outside a closed, contacted, "
        "Metal1-covered p+ ring labelled sub)", max=0),
     _g("extract.instance_diff", "instances", "extracted (w, ng) instances not in the schematic", max=0),

@@ -20,6 +20,7 @@ BENCHES = {
     "term_gate": ("termination",),
     "term_drain": ("termination",),
     "bias": ("bias",),
+    "dcblock": ("dcblock",),
     "pad": ("pad",),
     "amplifier": ("amplifier_sp", "amplifier_pss", "amplifier_op", "amplifier_tran"),
 }
@@ -92,12 +93,14 @@ class Spec:
     def block_conditions(self, block: str) -> dict:
         return dict(self.conditions.get(block) or {})
 
-    def required_runs(self, block: str) -> list[tuple[str, str]]:
-        """(view, corner) runs a block's rows must be measured in, from its conditions."""
+    def required_runs(self, block: str, row: str | None = None) -> list[tuple[str, str]]:
+        """(view, corner) runs a block's rows (or the one ``row``) must be measured in, from
+        its conditions; the Monte Carlo run applies to the rows its ``rows`` list names (all
+        of the block's when it has none)."""
         c = self.block_conditions(block)
         runs = [(v, k) for v in c.get("views", []) for k in c.get("corners", [])]
         mc = c.get("mc")
-        if mc:
+        if mc and (row is None or "rows" not in mc or row in mc["rows"]):
             runs.append((mc["view"], f"mc_{mc['corner']}"))
         return runs
 
@@ -158,6 +161,11 @@ def load(path: Path | str = SPEC) -> Spec:
             raise SpecError(f"not_yet_met names {n!r}, a stretch row (the list holds binding rows)")
     conds = doc.get("conditions") or {}
     _check_conditions(conds, path.name)
+    for block in BENCHES:
+        mc_rows = ((conds.get(block) or {}).get("mc") or {}).get("rows") or []
+        for n in mc_rows:
+            if n not in seen or next(r for r in rows if r.name == n).block != block:
+                raise SpecError(f"{path.name}: {block}.mc.rows names {n!r}, not a row of {block}")
     return Spec(tuple(rows), nym, conds)
 
 
@@ -181,7 +189,9 @@ def _check_conditions(conds: dict, where: str) -> None:
                                 "does not define")
         mc = bc.get("mc")
         if mc is not None:
-            if not isinstance(mc, dict) or set(mc) != {"view", "corner", "samples", "seed"}:
-                raise SpecError(f"{where}: {block}.mc needs view, corner, samples, seed")
+            if not isinstance(mc, dict) or not {"view", "corner", "samples", "seed"} <= set(mc) \
+                    or not set(mc) <= {"view", "corner", "samples", "seed", "rows"}:
+                raise SpecError(f"{where}: {block}.mc needs view, corner, samples, seed "
+                                "(and may name its rows)")
             if mc["corner"] not in corners:
                 raise SpecError(f"{where}: {block}.mc corner {mc['corner']!r} is not defined")

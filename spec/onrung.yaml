@@ -33,8 +33,17 @@ conditions:
     cells: 3
     vdd_V: 1.2
     z0_ohm: 50
+    # the test set-up (bench only): the drains take their DC through rfout
+    output_tee: "external bias tee at rfout: 100 nH choke, 100 uF DC block"
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
-    views: [schematic]
+    # extracted: built from the cells' extracted netlists (the first milestone); postlayout:
+    # the whole block's own extraction (issue 8) — a row counts as met only when the laid-out,
+    # signed-off block meets it.  The amplifier built from the cells' schematic netlists is
+    # run at tt and printed beside the table.
+    views: [extracted, postlayout]
+    # the other sizes the tiler builds are measured at tt and printed beside the table
+    sizes: [2, 3, 4, 5, 6]
+    mc: {view: extracted, corner: tt, samples: 20, seed: 1, rows: [amplifier.s21_avg, amplifier.pdc]}
   gain_cell:
     vdd_V: 1.2
     z0_ohm: 50
@@ -50,21 +59,30 @@ conditions:
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
     views: [schematic, extracted]
     mc: {view: schematic, corner: tt, samples: 20, seed: 1}
+  # the input DC block (onrung/cells/dcblock; docs/line_sizing.md): its reactance at f_lo
+  # is designed to x_max at the low-C corner
+  dcblock:
+    f_lo_GHz: 2
+    x_max_ohm: 7.5
+    z0_ohm: 50
+    corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
+    views: [schematic, extracted]
   # pads (onrung/cells/pad; docs/pad.md): capacitance from Magic's nominal extraction
   pad:
     z0_ohm: 50
     corners: [tt]
     views: [extracted]
-  # terminations (onrung/cells/termination; docs/termination.md): the reference design's
-  # values (ref. 000 Tab. 1: R_GL 58, R_DL 94 ohm); the rows are relative to r_ohm
+  # terminations (onrung/cells/termination; docs/termination.md): R_GL = Z0 (ref. 000's 58 ohm
+  # tilted our gain more: docs/line_sizing.md), R_DL the tapered drain line's first-section
+  # impedance (onrung.line_sizing); the rows are relative to r_ohm
   term_gate:
-    r_ohm: 58
+    r_ohm: 50
     f_lo_GHz: 2
     z0_ohm: 50
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
     views: [schematic, extracted]
   term_drain:
-    r_ohm: 94
+    r_ohm: 100
     f_lo_GHz: 2
     z0_ohm: 50
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
@@ -121,6 +139,7 @@ rows:
     kind: binding
     brief: "DC power <= 81 mW"
     revised: null
+    conditions: {from: "vdd pin + drain supply (bias tee), enabled, no RF"}
   - name: amplifier.enable_settle
     block: amplifier
     bench: amplifier_tran
@@ -130,6 +149,7 @@ rows:
     kind: binding
     brief: "S21 within 1 dB of final <= 100 ns after enable"
     revised: null
+    conditions: {f_GHz: 5, from: "5 GHz tone envelope at rfout after the en edge"}
   - name: amplifier.pae
     block: amplifier
     bench: amplifier_pss
@@ -431,6 +451,19 @@ rows:
     revised: null
     conditions: {f_GHz: 14, from: "Magic C of the S net to ground"}
     derivation: docs/pad.md#spec-row
+
+  # ---------------- input DC block — derived (docs/line_sizing.md)
+  - name: dcblock.x_2ghz
+    block: dcblock
+    bench: dcblock
+    figure: x_2g
+    max: 10.0
+    unit: ohm
+    kind: binding
+    brief: "derived from S11 <= -9.5 dB: the series DC block alone reflects <= -20 dB at 2 GHz"
+    revised: null
+    conditions: {f_GHz: 2, from: "|1 / Y21|, a and b ports, sub grounded"}
+    derivation: docs/line_sizing.md#dcblock
 
 not_yet_met:
   - amplifier.s21_avg

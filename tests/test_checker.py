@@ -18,6 +18,7 @@ OTHER = {
              "i_vdd_off_uA": 0.1, "i_cells_off_uA": 0.1, "t_settle_ns": 30.0, "vcas_V": 1.2,
              "t_off_ns": 2.0},
     "pad": {"c_sig_fF": 20.0},
+    "dcblock": {"x_2g": 6.5},
 }
 
 
@@ -118,7 +119,8 @@ def test_result_at_other_conditions_fails(over):
     assert fails and "measured at other conditions" in text
 
 
-@pytest.mark.parametrize("block,over", [("term_gate", {"r_ohm": 50}), ("term_drain", {"f_z_dev_14g_GHz": 10}),
+@pytest.mark.parametrize("block,over", [("term_gate", {"r_ohm": 58}), ("term_drain", {"f_z_dev_14g_GHz": 10}),
+                                        ("dcblock", {"x_max_ohm": 10}),
                                         ("bias", {"cells": 2}), ("pad", {"z0_ohm": 75})])
 def test_other_block_at_other_conditions_fails(block, over):
     recs = _recs()
@@ -151,7 +153,12 @@ def test_result_without_conditions_fails():
 
 def test_binding_row_not_evaluated_fails(tmp_path):
     """A block whose conditions define no runs leaves its rows unevaluated: FAIL unless listed."""
-    y = (spec.SPEC.read_text().replace("    views: [schematic]\n", "    views: []\n"))
+    text = spec.SPEC.read_text()
+    amp = text.index("  amplifier:\n")
+    views = text.index("    views: [extracted, postlayout]\n", amp)
+    y = text[:views] + "    views: []\n" + text[views + len("    views: [extracted, postlayout]\n"):]
+    y = y.replace(", rows: [amplifier.s21_avg, amplifier.pdc]}", "}").replace(
+        "    mc: {view: extracted, corner: tt, samples: 20, seed: 1}\n", "", 1)
     p = tmp_path / "s.yaml"
     p.write_text(y)
     sp = spec.load(p)

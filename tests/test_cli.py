@@ -101,3 +101,37 @@ def test_cell_gds_is_built(tmp_path, need_kit, cmd, args):
     r = _run(cmd, "gds", *args, "-o", str(out))
     assert r.returncode == 0, r.stderr
     assert out.stat().st_size > 1000 and list(tmp_path.iterdir()) == [out]
+
+
+# ---------------------------------------------------------------- the amplifier
+@pytest.mark.parametrize("kind,needle", [("spice", ".subckt amp_n3 rfin rfout vdd en sub"),
+                                         ("cdl", ".SUBCKT amp_n3 rfin rfout vdd en sub"),
+                                         ("sizing", "drain Z0dk 100.0, 66.7, 50.0 ohm")])
+def test_amp_views_are_written(tmp_path, kind, needle):
+    out = tmp_path / f"a.{kind}"
+    r = _run("amp", kind, "--cells", "3", "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    text = out.read_text()
+    assert needle in text and list(tmp_path.iterdir()) == [out]
+    if kind == "spice":        # the pins are named in the header comment
+        assert "* pins: rfin (RF input" in text
+
+
+@pytest.mark.parametrize("args,msg", [(["spice", "--cells", "7"], "2 to 6"),
+                                      (["cdl", "--cells", "1"], "2 to 6"),
+                                      (["s2p", "--cells", "3", "--temp", "300"], "-55..150")])
+def test_amp_bad_input_is_refused(tmp_path, args, msg):
+    out = tmp_path / "a"
+    r = _run("amp", *args, "-o", str(out))
+    assert r.returncode == 2 and msg in r.stderr and list(tmp_path.iterdir()) == []
+
+
+def test_amp_s2p_reads_back(tmp_path, need_kit):
+    import skrf
+    out = tmp_path / "a.s2p"
+    r = _run("amp", "s2p", "--cells", "2", "--corner", "ss", "--temp", "85", "-o", str(out))
+    assert r.returncode == 0, r.stderr
+    nw = skrf.Network(str(out))
+    assert nw.s.shape[1:] == (2, 2) and nw.z0[0, 0] == 50
+    i = int(abs(nw.f - 5e9).argmin())
+    assert 3 < 20 * __import__("math").log10(abs(nw.s[i, 1, 0])) < 20      # a gain, port 2 from 1

@@ -21,7 +21,8 @@ def test_table_loads():
 
 
 def test_brief_figures_unchanged():
-    """Before the first milestone the amplifier rows are the brief's figures."""
+    """The first milestone (docs/milestone1.md) confirmed every amplifier row at the brief's
+    figure; the table is fixed from there on: no row revised, the brief's figures stand."""
     s = spec.load()
     brief = {"amplifier.s21_avg": ("min", 6.0), "amplifier.s11": ("max", -9.5),
              "amplifier.s22": ("max", -8.5), "amplifier.p1db": ("min", 3.6),

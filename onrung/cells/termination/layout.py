@@ -57,6 +57,45 @@ def mim_size(nx: int, ny: int) -> tuple[float, float]:
             snap(ny * MIM_UNIT + (ny - 1) * MIM_GAP + 1.8))
 
 
+def mim_array(d: Drawing, nx: int, ny: int, xc0: float, yc0: float, gen: str = "g_c") -> dict:
+    """Place an nx x ny array of 30 x 30 um cap_cmim (generator variable ``gen``) with its
+    lower-left at (xc0, yc0), join the columns' top-plate tabs with a TopMetal1 bar above it
+    and return the geometry: ``cw``, ``ch`` (the array's box), ``bar`` (the TopMetal1 bar),
+    ``x_mid``.  The bar starts TAB_UP above the box so that it keeps TM1.b (1.64 um) from
+    the plates, which end 1.1 um below the box; each column's tab is extended up to it.
+    The bottom plates (Metal5) are the caller's to join (their tabs reach the box's bottom)."""
+    d.gencells.append((gen, f"sg13g2::cap_cmim w {MIM_UNIT} l {MIM_UNIT} nx {nx} ny {ny} doports 0"))
+    cw, ch = mim_size(nx, ny)
+    d.places.append(Place(gen, xc0, yc0, cw, ch))
+    yt = snap(yc0 + ch)
+    for k in range(nx):
+        xk = xc0 + 0.6 + MIM_UNIT / 2 + k * (MIM_UNIT + MIM_GAP)
+        d.P("metal6", Rect(xk - 0.82, yt - 0.3, xk + 0.82, yt + TAB_UP + 0.3))
+    bar = Rect(xc0 + 0.6, yt + TAB_UP, xc0 + cw - 0.6, yt + TAB_UP + BAR_H)
+    d.P("metal6", bar)
+    return {"cw": cw, "ch": ch, "bar": bar, "x_mid": snap(xc0 + cw / 2)}
+
+
+def ring(d: Drawing, rx1: float, ry1: float) -> None:
+    """The contacted p+ ring (ptap, contacts, Metal1) on the cell's outline, labelled sub."""
+    sides = [Rect(0, 0, rx1, RING_W), Rect(0, ry1 - RING_W, rx1, ry1),
+             Rect(0, 0, RING_W, ry1), Rect(rx1 - RING_W, 0, rx1, ry1)]
+    for r in sides:
+        d.P("ptap", r)
+    for r in sides:
+        d.P("ptapc", r.inset(RING_CONT_INSET))
+    for r in sides:
+        d.P("m1", r)
+    d.labels.append(("sub", "metal1", Rect(0.1, 0.1, 0.6, 0.6)))
+
+
+def spacing_fault(d: Drawing, x: float, y: float) -> None:
+    """Two Metal1 shapes 0.10 um apart (M1.b 0.18 um): a planted DRC fault."""
+    xa, ya = snap(x), snap(y)
+    d.P("m1", Rect(xa, ya, xa + 0.16, ya + 1.0))
+    d.P("m1", Rect(xa + 0.26, ya, xa + 0.42, ya + 1.0))
+
+
 def drawing(p: TerminationParams, faults=frozenset()) -> Drawing:
     faults = frozenset(faults)
     bad = faults - FAULTS
@@ -65,27 +104,15 @@ def drawing(p: TerminationParams, faults=frozenset()) -> Drawing:
     w, l = (p.w / 2, p.l) if "narrow" in faults else (p.w, p.l)
     d = Drawing(p.cell, notes=[f"params: {p.as_dict()}", f"faults: {sorted(faults)}"])
     d.gencells.append(("g_r", f"sg13g2::rppd w {w} l {l} m 1 nx 1 guard 0 doports 0"))
-    d.gencells.append(("g_c", f"sg13g2::cap_cmim w {MIM_UNIT} l {MIM_UNIT} nx {p.nx} "
-                              f"ny {p.ny} doports 0"))
-    cw, ch = mim_size(p.nx, p.ny)
     rw, rh = rppd_size(w, l)
     x0 = RING_W + MARGIN
-    # --- MIM array above the ground strap
+    # --- MIM array above the ground strap, its top plates joined by the ac bar
     xc0, yc0 = x0, snap(RING_W + STRAP_H)
-    d.places.append(Place("g_c", xc0, yc0, cw, ch))
-    xm = snap(xc0 + cw / 2)                       # the cell's vertical axis
+    arr = mim_array(d, p.nx, p.ny, xc0, yc0)
+    cw, bar, xm = arr["cw"], arr["bar"], arr["x_mid"]     # xm: the cell's vertical axis
     # ground strap: Metal1..Metal5 from the ring's bottom side up to the array's bottom tabs
     strap = Rect(xc0, 0.10, xc0 + cw, yc0 + 0.3)
     d.stack(strap, 1, 5)
-    # ac bar (TopMetal1) on the array's top edge, over the top-plate tabs
-    # (it starts TAB_UP above the tabs' end so that it keeps TM1.b 1.64 um from the plates,
-    # which end 1.1 um below the bounding box; each column's tab is extended up to it)
-    yt = snap(yc0 + ch)
-    for k in range(p.nx):
-        xk = xc0 + 0.6 + MIM_UNIT / 2 + k * (MIM_UNIT + MIM_GAP)
-        d.P("metal6", Rect(xk - 0.82, yt - 0.3, xk + 0.82, yt + TAB_UP + 0.3))
-    bar = Rect(xc0 + 0.6, yt + TAB_UP, xc0 + cw - 0.6, yt + TAB_UP + BAR_H)
-    d.P("metal6", bar)
     # ac stack (Metal2..TopMetal1) on the bar; its Metal5 keeps >= 1.6 um from the tabs
     ac_st = Rect(xm - STACK / 2, bar.y0, xm + STACK / 2, bar.y0 + STACK)
     d.stack(ac_st, 2, 6)
@@ -111,25 +138,15 @@ def drawing(p: TerminationParams, faults=frozenset()) -> Drawing:
     rx1 = snap(xc0 + cw + MARGIN + RING_W)
     ry1 = snap(ln_st.y1 + MARGIN + RING_W)
     d.size = (rx1, ry1)
-    ring = [Rect(0, 0, rx1, RING_W), Rect(0, ry1 - RING_W, rx1, ry1),
-            Rect(0, 0, RING_W, ry1), Rect(rx1 - RING_W, 0, rx1, ry1)]
-    for r in ring:
-        d.P("ptap", r)
-    for r in ring:
-        d.P("ptapc", r.inset(RING_CONT_INSET))
-    for r in ring:
-        d.P("m1", r)
+    ring(d, rx1, ry1)
     # --- pins
     d.labels.append(("line", "metal7", Rect(ln_st.x0 + 0.5, ln_st.y0 + 0.5, ln_st.x1 - 0.5,
                                             ln_st.y1 - 0.5)))
     d.labels.append(("ac", "metal6", Rect(bar.x0, bar.y0 + 0.5, bar.x0 + 2.0, bar.y1 - 0.5)))
-    d.labels.append(("sub", "metal1", Rect(0.1, 0.1, 0.6, 0.6)))
     # --- planted faults
     if "short" in faults:        # Metal2 from the line head to the ac head, beside the body
         d.P("m2", Rect(xm + hw - 0.3, lo_head.y0, xm + hw, hi_head.y1))
     if "spacing" in faults:
-        xa, ya = snap(RING_W + 0.3), snap(ry1 / 2)
-        d.P("m1", Rect(xa, ya, xa + 0.16, ya + 1.0))
-        d.P("m1", Rect(xa + 0.26, ya, xa + 0.42, ya + 1.0))
+        spacing_fault(d, RING_W + 0.3, ry1 / 2)
     return d
 

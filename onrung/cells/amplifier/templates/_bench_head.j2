@@ -1,0 +1,16 @@
+* view={{ view }} corner={{ corner }} bench={{ bench }}{% if seed is not none %} mismatch seed={{ seed }}{% endif %}
+
+.lib cornerMOSlv.lib {{ mos }}
+.lib cornerRES.lib {{ res }}
+.lib cornerCAP.lib {{ cap }}
+.temp {{ temp }}
+.options rshunt=1e12{% if method %} method={{ method }}{% endif %}{% if seed is not none %} seed={{ seed }}{% endif %}
+
+
+{{ amp_netlist }}
+
+XA ain aout vdd en 0 {{ cell }}
+* --- bench only: the bias cell's supply, the enable, the drain supply through the output bias tee
+Vdd vdd 0 {{ vdd }}
+Vddd vddd 0 {{ vdd }}
+Ltee vddd aout {{ l_tee }}

@@ -13,9 +13,17 @@ at the table's corners) with its own rows in the table:
 - the line terminations (rppd to a MIM AC ground; gate line 58 Ω, drain line 94 Ω);
 - the enable-and-bias cell (transistor level: enable logic, reference, cascode replica,
   isolated gate feed, cascode-gate driver);
-- the pads (GSG group at 100 µm probe pitch, DC pads).
+- the pads (GSG group at 100 µm probe pitch, DC pads);
+- the on-chip input DC block (a MIM array: the gate line's DC is the bias cell's, so the
+  input must be blocked on chip for the amplifier to enable in nanoseconds).
 
-The amplifier rows of the table stay on the `not yet met` list until the amplifier exists.
+And, in simulation (the first milestone, docs/milestone1.md): the N-cell amplifier for
+N = 2 to 6, its lines sized by hand analysis from the extracted cells (Eq. (5), a tapered
+drain line, a spiral of ours per section: docs/line_sizing.md), built by the tiler from the
+cells' extracted views, and measured at every corner, over a Monte Carlo and against
+independent computations (docs/amplifier_benches.md). The amplifier rows stay on the
+`not yet met` list until the whole block is laid out, signed off and re-simulated from its
+own extraction (the table's `postlayout` view): the checker says so row by row.
 
 ## Set-up on a fresh machine: two commands
 
@@ -46,6 +54,8 @@ bin/onrung bias gds|cdl|spice [--<parameter> V ...] -o FILE                 # ev
 bin/onrung pad gds|cdl|spice --kind gsg|dc [--size --inset --pitch --feed-w --feed-len \
                --label --corner] -o FILE
 bin/onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
+bin/onrung amp --cells N spice|cdl|s2p|sizing [--view schematic|extracted] \
+               [--corner tt|ss|ff --temp T] -o FILE                          # N = 2..6
 bin/onrung flow <step>            # a flow step, as the Makefile runs it
 ```
 
@@ -63,10 +73,12 @@ shared machinery apart.
 | gain cell | `onrung/cells/gain_cell/`: `__init__.py` (parameters, netlists, source inductor), `templates/`, `layout.py` (Magic Tcl), `build.py` (Magic run, spiral swapped in), `bench.py` |
 | terminations | `onrung/cells/termination/`: `__init__.py` (sizing from R, netlists), `layout.py`, `bench.py`, `steps.py` (flow step) |
 | enable-and-bias cell | `onrung/cells/bias/`: `__init__.py`, `templates/`, `layout.py`, `bench.py`, `steps.py` |
+| input DC block | `onrung/cells/dcblock/`: `__init__.py` (sizing, netlists), `layout.py`, `bench.py`, `steps.py` |
+| amplifier (tiler) | `onrung/cells/amplifier/`: `__init__.py` (AmpParams, the simulation and LVS netlists of N cells), `templates/`, `bench.py` (S-parameters, large signal, DC power, enable, Monte Carlo, the checks), `steps.py` |
 | pads | `onrung/cells/pad/`: `params.py`, `geometry.py`, `layout.py` (KLayout Python), `capacitance.py`, `fieldsolve.py`, `lvs.py` (pad LVS judgment), `views.py`, `bench.py`, `signoff.py`, `steps.py` |
 | spiral inductor | `onrung/cells/spiral/`: `params.py`, `geometry.py` (pure polygons), `layout.py` + `gds_writer.py` (KLayout Python), `signoff.py` (DRC/LVS sweep), `model.py` (lumped model), `numeric.py` (partial inductances), `views.py` (.s2p, SPICE), `report.py` |
 | studies (printed, not gated) | `onrung/studies/tsection_trend.py` |
-| hand analysis | `onrung/sizing.py`, written out in `docs/gain_cell_derivation.md` |
+| hand analysis | `onrung/sizing.py` (cell limits, `docs/gain_cell_derivation.md`), `onrung/line_sizing.py` (the lines, `docs/line_sizing.md`) |
 | ngspice runner | `onrung/sim.py` (corners come from the spec table) |
 | Magic machinery | `onrung/magic.py` (a cell's drawing, its script, the run, stubs for spirals); `onrung/signoff/gds_post.py` (rppd EXTBlock, spiral swap, internal-net texts) |
 | sign-off wrappers | `onrung/signoff/` (`drc.py`, `lvs.py` + `lvsdb_read.py`, `guard_ring.py`, `extract.py`, `pex_reduce.py`) |
@@ -75,12 +87,15 @@ shared machinery apart.
 | the checker | `onrung/checker.py` (`make check`) |
 | kit paths, `nokit`, HOME | `onrung/kit.py` |
 | CLI | `bin/onrung`, `onrung/cli.py` |
-| docs | `docs/`: gain-cell derivation, extraction (the `pre_layout` choice, spirals kept as two-ports), spiral layout, spiral model, T-section trend, terminations, bias-cell derivation, pads |
+| docs | `docs/`: gain-cell derivation, extraction (the `pre_layout` choice, spirals kept as two-ports), spiral layout, spiral model, T-section trend, terminations, bias-cell derivation, pads, line sizing, amplifier benches, the first milestone (`milestone1.md`) |
 
 Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection
-termination pad bias-sim bias-mc bias-layout faults check`.
+termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes faults
+check`, and `make sweep` (the amplifier's full forms: 1 dB power steps, longer transients;
+not in CI).
 Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
-`build/term_gate/…`, `build/term_drain/…`, `build/bias/…`, `build/pad/…`,
+`build/term_gate/…`, `build/term_drain/…`, `build/bias/…`, `build/pad/…`, `build/dcblock/…`,
+`build/amplifier/<view>/<corner>/<bench>/…` (Touchstone per corner in `build/amplifier/s2p/`),
 `build/faults/<fault>/…`, `build/studies/…`; results: `build/results/`. Nothing in
 `build/` is committed.
 
@@ -120,6 +135,7 @@ Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
 | `bias_spacing` | two Metal1 shapes 0.10 µm apart in the bias cell | DRC |
 | `bias_no_ring` | the bias cell's guard ring left out | guard-ring check |
 | `bias_half_enable` | Mpout drawn with half its units | LVS |
+| `dcblock_short` | Metal5 and TopMetal1 joined across the DC block's array | LVS |
 
 pytest plants more: spiral CDL with d +10 % or a wrong nr (LVS), a TopMetal2 square
 just under TM2.b at a crossing (DRC), ring faults, a wrong CDL width, the model

@@ -5,10 +5,20 @@ bench in `bench.py`), tests `tests/test_bias.py`. Bench: `python -m onrung.cells
 [corners|mc|all]` (run folders `build/bias/<corner>/`, `build/bias/mc<seed>/`, summary in
 `build/bias/summary.json`). All numbers below are from that bench unless marked "hand".
 
-Pins: `vdd en vg vcas gnd`. `vg` drives the gate-line termination's `ac` node (the
+Pins: `vdd en vg vcas sub` (the ground pin is `sub`: ngspice takes a node named `gnd` as
+node 0 even inside a subcircuit). `vg` drives the gate-line termination's `ac` node (the
 termination cell, `onrung/cells/termination`: R_GL rppd from the line to `ac`, a MIM array
-from `ac` to ground); that MIM array is the bias feed's decoupling capacitor Cdec
-(9 × cap_cmim 30 × 30 µm, 12.2 pF typ). `vcas` drives every cell's cascode gates.
+from `ac` to ground); that MIM array is the bias feed's decoupling capacitor Cdec. `vcas`
+drives every cell's cascode gates. The flow (`make bias-sim`, `bias-mc`, `bias-layout`)
+runs this bench with the table's conditions and writes the figures the checker judges.
+
+**Update after the line sizing (issue 7).** The gate line is now terminated in R_GL = 50 Ω
+(docs/line_sizing.md), whose termination carries 3 × 4 MIMs: Cdec = 16.3 pF (it was 9 MIMs,
+12.2 pF, with R_GL = 58 Ω, when the numbers below were taken). With 16.3 pF the flow
+measures the settling to 1 % at 26.5 (ff −40 °C) to 40.5 ns (ss 85 °C), 32.9 ns at tt,
+still under the 60 ns row; the first-order estimate follows it (`bias.settle_vs_est`
+1.04–1.07); the bias currents and supply currents are unchanged. The tables below keep the
+12.2 pF figures of the design phase.
 
 ## Targets {#targets}
 

@@ -3,7 +3,8 @@
 Code: `onrung/cells/termination/` (`__init__.py` sizing and netlists, `layout.py` Magic
 drawing, `bench.py`, `steps.py` the flow step), tests `tests/test_termination.py`,
 `make termination`. Blocks of the spec table: `term_gate` (R_GL) and `term_drain` (R_DL),
-each with its `r_ohm`; the reference design's values are 58 Ω and 94 Ω (ref. 000, Tab. 1).
+each with its `r_ohm`: R_GL = 50 Ω and R_DL = 100 Ω, from the line sizing
+(docs/line_sizing.md; the reference design used 58 Ω and 94 Ω, ref. 000 Tab. 1).
 The rows are relative to `r_ohm`, so the amplifier's sizing (issue 7) may move the values
 without touching the limits.
 
@@ -21,10 +22,10 @@ line ──[ rppd  R ]── ac ──||── sub        MIM array (nx x ny cap
   1 Ω at 14 GHz) in parallel with the bias cell's ≥ 240 Ω vg pin (docs/bias_derivation.md,
   "What the RF side sees"); `ac` open is the bench's case.
 * **Drain line.** The MIM blocks DC, so R_DL carries none: at 1.2 V the drains could not
-  afford the drop (27 mA × 94 Ω = 2.5 V). The drain supply enters through the RF output:
+  afford the drop (30 mA × 100 Ω = 3 V). The drain supply enters through the RF output:
   an external bias tee (bench only, like every bias tee) feeds the drain line, whose
   spirals are DC-continuous to every cell. This is stated here and is the amplifier's
-  (issue 7) to wire; an on-chip choke was rejected: to stay ≫ 94 Ω at 2 GHz it needs
+  to wire; an on-chip choke was rejected: to stay ≫ 100 Ω at 2 GHz it needs
   ≥ 7.5 nH, beyond the spiral family's signed-off size (3 turns, 400 µm).
 
 ## Rows {#r}
@@ -58,13 +59,13 @@ the MIM's `cap_wcs`/`cap_bcs` ±10 %), schematic and extracted views.
   2·35/w (Ω, µm; rsh 260 Ω/□ typical, the second term the two heads, KITNOTES'
   "199/w at l = 0.5"). w is the narrowest multiple of 0.5 µm that keeps l ≥ 1 µm (so the
   body, not the heads, sets most of R); l solves the formula on a 10 nm grid (Magic's
-  generator rounds a 5 nm length, which LVS then finds: tested). 58 Ω: w 6.0, l 1.07 µm;
-  94 Ω: w 4.0, l 1.18 µm.
+  generator rounds a 5 nm length, which LVS then finds: tested). 50 Ω: w 7.0, l 1.08 µm;
+  100 Ω: w 3.5, l 1.08 µm.
 * **MIM.** The phase at the band's lower edge f_lo = 2 GHz is arctan(1/(ωRC)); designed to
   8° at the low-C corner (cap_bcs, −10 %), 2° inside the row:
   C ≥ 1/(2π f_lo R tan 8° · 0.9). Units of 30 × 30 µm (Magic's largest cap_cmim;
-  1.5 fF/µm² + 40 aF/µm, 1.355 pF each) in an nx × ny array: 58 Ω → 3 × 3, 12.19 pF;
-  94 Ω → 2 × 3, 8.13 pF; the range ends 40 Ω → 3 × 4, 150 Ω → 2 × 2.
+  1.5 fF/µm² + 40 aF/µm, 1.355 pF each) in an nx × ny array: 50 Ω → 3 × 4, 16.26 pF;
+  100 Ω → 2 × 3, 8.13 pF; the range ends 40 Ω → 3 × 4, 150 Ω → 2 × 2.
 * **Range.** 40–150 Ω (the issue's); outside it `TerminationError`, and the CLI writes
   nothing.
 
@@ -77,7 +78,7 @@ the resistor stands above it, its lower head stacked up to the bar, its upper he
 TopMetal2 landing (`line`). The rppd generator's Metal1 encloses its contact bar by
 0.025 µm (CntB.h1 wants 0.05, KITNOTES): the head Metal1 is widened here. Magic's GDS lacks
 rppd's EXTBlock (KITNOTES): `onrung/signoff/gds_post.py` draws it (GatPoly touching
-PolyRes, grown 0.18 µm). Sizes: 58 Ω 98.6 × 111.5 µm, 94 Ω 66.8 × 111.6 µm.
+PolyRes, grown 0.18 µm). Sizes: 50 Ω 98.6 × 143.3 µm, 100 Ω 66.8 × 111.5 µm.
 
 LVS: the kit deck compares a MIM's area and perimeter and merges the array into one
 device with m; `onrung/signoff/lvs.py` also compares rppd w, l, b and cap_cmim w, l, m
@@ -92,7 +93,7 @@ parasitic is part of the kit model's note "included by parasitic C extraction").
 Magic extracts no inductance: the series wiring inductance (line and ac stacks, the
 Metal2 risers, the bar's half width; the plates' own current returns in the plate below
 them) is estimated at ≤ 20 pH by the bar formula `spiral.model.bar_self_L`, 1.8 Ω at
-14 GHz, +1.8° on 58 Ω: inside the phase rows' margin (measured −2.3° extracted at 14 GHz).
+14 GHz, +2° on 50 Ω: inside the phase rows' margin (measured −2.1° extracted at 14 GHz).
 
 ## Independent checks (`make termination`, gates `term.*`)
 

@@ -1,0 +1,198 @@
+# Amplifier benches: S-parameters, DC power, P1dB, enable settling, and their checks
+
+Code: `onrung/cells/amplifier/bench.py`, decks `onrung/cells/amplifier/templates/bench_*.j2`
+(the shared head `_bench_head.j2`), tests `tests/test_amplifier_bench.py`. Block `amplifier`
+of the spec table; its benches `amplifier_sp`, `amplifier_op` (one deck), `amplifier_pss`,
+`amplifier_tran`. Run by hand: `python -m onrung.cells.amplifier.bench [corners|sizes|mc|all] [--full]`
+(schematic view; writes `build/amplifier/summary.json`).
+
+## The test set-up (bench only)
+
+```
+           Rs = Z0                       on chip: pad, DC block, lines, cells, bias cell
+  Vs ──/\/\/── ain ─── rfin [ amp_n<N> ] rfout ── aout ──||── lblk ── RL = Z0 ── gnd
+                                 vdd  en  sub       │    Ctee
+                                  │    │    │      Ltee
+                               Vdd    Ven  gnd       │
+                                                   Vddd (drain supply = vdd)
+```
+
+* **Output bias tee** from the table's `output_tee` text (`parse_tee` reads one inductance and
+  one capacitance out of it: 100 nH choke, 100 µF DC block). The drains take their DC
+  through rfout. The choke must be 100 nH, not 10 mH: at enable, the drains' current has to
+  come through it (L/RL = 2 ns); with 10 mH it cannot (prototype).
+* **Source DC-coupled.** The input DC block is on chip (`onrung.cells.dcblock`): the bench
+  puts no capacitor between the source and rfin. In the S-parameter deck port 1 sits on
+  rfin directly (a 0 V DC port), port 2 behind the tee's DC block.
+* Supplies: `Vdd` (bias cell) and `Vddd` (drains) both at the table's `vdd_V`; `en` at
+  `vdd_V` (or stepping 0 → `vdd_V` in the enable bench). `sub` is ground.
+* Every run: the corner's `.lib cornerMOSlv/RES/CAP` sections and `.temp` from
+  `conditions.corners`, `set num_threads=1`, its own run folder. Monte Carlo: the
+  `_mismatch` sections and `.options seed=<seed>`.
+
+Conditions (`Conditions.from_spec`): `cells`, `vdd_V`, `z0_ohm`, `output_tee`, `corners`,
+`views`, `sizes`, `mc` (with its `rows`), the bands of the rows with `f_GHz: [lo, hi]` (each
+S-parameter figure on its own row's band) and the frequencies of the rows with one
+`f_GHz` (p1db, pae, enable_settle: 5 GHz). `record(corner, n)` stores the corner's
+definition, `cells` (the size actually run: another size cannot pass for the table's),
+`vdd_V`, `z0_ohm`, `output_tee`, the band and `f_<figure>_GHz` of every single-frequency row
+(`f_p1db_out_GHz`, `f_pae_GHz`, `f_t_settle_GHz`); the test compares it with
+`checker.conditions_differ` for every amplifier row and run.
+
+Run folders: `build/amplifier/<view>/<corner>/<bench>/` with bench `sp`, `ac`, `op`, `en` and
+`pss/<Pin>dBm/`; another size `build/amplifier/n<N>/<view>/<corner>/...`; Monte Carlo
+`build/amplifier/mc/<seed>/`. The Touchstone file is in the `sp` folder
+(`amp_n<N>_<corner>.s2p`, path in the figure `s2p`).
+
+## S-parameters and DC power (`sp` deck: `op`, then `sp`)
+
+Grid: 0.1–30 GHz in 0.1 GHz steps (300 points): 2, 5 and 14 GHz are points (`index_at`
+refuses a row frequency that is not).
+
+| figure | definition |
+|---|---|
+| `s21_avg` | mean over 2–14 GHz of \|S21\| **in dB** (the dB values averaged, not the linear gain) |
+| `s11_max`, `s22_max` | the worst (highest) \|S11\|, \|S22\| in dB over the row's band |
+| `s21_ripple` | half the peak-to-peak of \|S21\| dB over the band (flatness row: ± 2 dB) |
+| `s21_min`, `s21_max_band`, `s12_max` | printed |
+| `s21_5g` | \|S21\| at the p1db row's frequency, dB |
+| `pdc` | mW: vdd × (vdd pin current + drain supply current) at the op, enabled, no RF |
+| `i_vdd_mA`, `i_drain_mA` | the two currents |
+
+`write_s2p(path, f, S, z0)`: Touchstone 1.1, `# Hz S RI R 50`, columns S11 S21 S12 S22
+(read back by scikit-rf in the tests).
+
+## Large signal (`pss`: a transient per input power)
+
+* Source: a sine of the p1db row's frequency; the sweep variable is the **available** power
+  from Z0, P = Vs²/(8 Z0). Gain = Pout − Pavs is the transducer gain, the quantity |S21|²
+  measures in a matched set-up.
+* 40 periods at 50 steps a period (maximum step = step); the **fundamental by a DFT over
+  the last 10 whole periods** (`fundamental`: trapezoid over the simulator's own time points,
+  window edges interpolated); the supplies' currents averaged over the same periods.
+* `p1db_out` / `p1db_in`: the first crossing, going up in power, of the gain through
+  G_ss − 1 dB, linearly interpolated in dB between the two points around it; `gain_ss_5g` is
+  the gain at the lowest power (−30 dBm).
+* `pae` (stretch, printed): (Pout − Pin,delivered) / PDC × 100 at P1dB, interpolated in Pin;
+  Pin,delivered = ½ Re(V·I*) at the DUT input from the same DFT; PDC from the averaged
+  supply currents of that point (it moves with drive).
+* **Short form** (CI, `short=True`): −30, −18, −14, −11, −8, −5, −2, 1, 4, 7 dBm; if the gain has
+  not fallen by 1 dB at 7 dBm, 10, 13, 16 dBm; then 4 points evenly inside the bracket around
+  the crossing (0.6 dB apart). **Full form** (`make sweep`, `short=False`): −30 to 10 dBm in
+  1 dB steps, refined the same way. At tt the two agree within 0.01 dB (5.524 / 5.531 dBm).
+* Integration: ngspice's default (trapezoidal). A transient that fails is run again with
+  `method=gear`, listed in `retried`: trap failed at +7 dBm in ss_m40 ("timestep too small",
+  input node, far past compression); at the points both ran gear agreed within 0.01 dB.
+  Gear is not the first choice: it damps (0.1 dB of the enable bench's envelope at 25 steps
+  a period).
+
+## Enable (`en`)
+
+`en` steps 0 → vdd at 5 ns (0.1 ns edge) under a −20 dBm tone at the enable row's
+frequency; the transient starts from the disabled operating point (no `uic`: the bias tee's
+capacitor is charged, its choke carries nothing). The run lasts the row's limit (100 ns)
+plus a 10 ns final window past the edge (25 steps a period). The envelope is the
+fundamental of every whole period (`envelope`), sampled at the period centres; *final* is
+its mean over the last 10 ns.
+
+* `t_settle`: from the en edge's 50 % to the last time |envelope / final| leaves ± 1 dB
+  (linear interpolation between the last period outside and the next; inf if the last
+  period is outside).
+* `t_settle_1pct`: the same to ± 1 % (printed).
+* `en_final_gain_dB` (final envelope / Vs/2: should be S21 at 5 GHz), `en_off_gain_dB`
+  (disabled, before the edge), `en_final_ripple`.
+
+## Monte Carlo (`run_mc`)
+
+The table's `mc` (view, corner, samples, seed, rows): samples seed .. seed + samples − 1,
+one ngspice process each, the `sp` deck only (the rows are `s21_avg` and `pdc`) with the
+`mos/res/cap _mismatch` libraries.
+
+## Independent checks
+
+Each is a function returning one number, judged by its gate in `onrung/gates.py` (`amp.*`);
+the flow step records one sign-off line per check and view. The tests plant, on synthetic
+data, a factor of 2, a swapped port and a min taken for a max for each.
+
+| check | value | gate | catches |
+|---|---|---|---|
+| (a) `check_s21_vs_ac` | max over the band of \|dB S21(.sp) − dB S21(AC)\|, S21(AC) = 2 V(load)/V(source) with a Z0 source and load (deck `ac`, no port sources) | `amp.s21_vs_ac` ≤ 0.01 dB | ×2 (6 dB), S12 for S21, one bad point (the max, not the min, of the deviation) |
+| (b) `check_gain_vs_s21` | `gain_ss_5g` − \|S21\|(5 GHz), dB | `amp.gain_vs_s21` ± 0.3 dB | ×2, swapped ports, the highest power's gain taken for the lowest's |
+| (c) `check_pdc_vs_parts` | `pdc` / (vdd × (Σ cells' drain currents + the bias cell's supply current)) − 1, each current from a 0 V probe inserted in a second op deck (`op`: `probed_netlist` edits the tiler's instance lines, so it works on either view) | `amp.pdc_vs_parts` ± 1 % | ×2, one supply's current taken for the other's, probes on the gates, the disabled (minimum) state taken for the enabled one |
+| (d) `check_settle_vs_est` | `t_settle` / (first-order estimate + the lines' delay) | `amp.settle_vs_est` 0.67–1.5 | ×2 either way, the envelope at the input (no settling), the first entry into the band taken for the last exit |
+
+**The estimate of (d).** The bias cell's own first-order settling
+(`onrung.cells.bias.bench.settle_estimate`, docs/bias_derivation.md#settling: the vcas dead
+time, Iref slewing the feed's capacitor, then one pole to the tolerance) with the
+amplifier's values: this corner's rppd and MIM from the kit's corner libraries, Iref from
+the op deck (the bias cell's supply current × m_out / (m_out + m_ref)), vg, and the cells'
+in-situ gm/Id (Re i_d/v_g at the band's lower edge, from the probes; the replica runs at
+the cells' current density). Two amplifier facts enter:
+
+* **The input DC block hangs on the bias feed.** In the bias cell's bench the gate line is
+  DC-open at its input; in the amplifier the on-chip DC block (12.2 pF) sits on the gate
+  line with its far plate held near 0 V by the source, so it charges with Cdec (12.2 pF)
+  through Riso and R_GL. Elmore: C = Cdec + Cblk, τ = (Riso + 1/gm_rep)(Cdec + Cblk) +
+  R_GL·Cblk: 8.5 ns at tt instead of the bias bench's 3.7 ns. The measured envelope's tail
+  (τ ≈ 7 ns between 30 and 45 ns) agrees; without the DC block the estimate was 0.67× the
+  measurement at 1 dB.
+* **1 dB of S21 is 21 % of Id.** S21 ∝ gm and, square law, gm ∝ √Id: gm within 10^(−1/20)
+  of its final value is Id within 10^(−2/20) (20.6 %). The ± 1 % figure uses 1 − 0.99².
+* The lines' delay, Σ √(L C) over the sections (spiral model L, node C, from the sizing),
+  is 0.05 ns: negligible, as expected.
+
+## Figures (schematic view, short form)
+
+| figure | tt | ss_m40 | ss_85 | ff_m40 | ff_85 | limit |
+|---|---|---|---|---|---|---|
+| s21_avg dB | 11.32 | 11.39 | 9.90 | 12.37 | 10.96 | ≥ 6 |
+| s11_max dB | −11.41 | −11.39 | −11.53 | −11.05 | −11.38 | ≤ −9.5 |
+| s22_max dB | −11.56 | −10.28 | −10.50 | −12.87 | −13.40 | ≤ −8.5 |
+| s21_ripple dB | 2.27 | 2.50 | 2.37 | 2.23 | 2.01 | ≤ 2 (stretch: **missed**) |
+| s12_max dB | −33.9 | −35.0 | −34.5 | −33.4 | −32.7 | |
+| pdc mW | 39.1 | 34.1 | 33.7 | 46.3 | 45.8 | ≤ 81 |
+| p1db_out dBm | 5.52 | 5.25 | 4.54 | 6.02 | 5.19 | ≥ 3.6 |
+| p1db_in dBm | −6.03 | −6.54 | −5.69 | −6.52 | −5.82 | |
+| gain_ss_5g dB | 12.55 | 12.79 | 11.23 | 13.54 | 12.01 | |
+| pae % | 8.5 | 9.1 | 7.7 | 8.2 | 6.8 | printed |
+| t_settle ns | 23.7 | 29.7 | 28.0 | 19.1 | 17.7 | ≤ 100 |
+| t_settle_1pct ns | 40.3 | 48.9 | 46.1 | 32.7 | 30.2 | |
+| (a) dB | 4e−8 | 4e−8 | 4e−8 | 3e−8 | 4e−8 | ≤ 0.01 |
+| (b) dB | −0.009 | −0.010 | −0.009 | −0.010 | −0.008 | ± 0.3 |
+| (c) | 3e−9 | 7e−10 | −4e−10 | 2e−16 | 0 | ± 0.01 |
+| (d) | 0.88 | 0.89 | 0.85 | 0.88 | 0.83 | 0.67–1.5 |
+
+The other sizes at tt (printed beside the table; the rows are the 3-cell amplifier's):
+
+| figure | n = 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|
+| s21_avg dB | 9.00 | 11.32 | 12.65 | 13.40 | 13.83 |
+| s21_ripple dB | 1.68 | 2.27 | 2.95 | 3.60 | 4.15 |
+| s11_max dB | −9.13 | −11.41 | −10.84 | −10.33 | −10.62 |
+| s22_max dB | −10.64 | −11.56 | −12.96 | −14.77 | −17.03 |
+| pdc mW | 26.9 | 39.1 | 51.3 | 63.5 | 75.7 |
+| p1db_out dBm | 3.36 | 5.52 | 6.71 | 7.47 | 8.05 |
+| t_settle ns | 23.7 | 23.7 | 23.9 | 24.2 | 24.8 |
+| (d) | 0.88 | 0.88 | 0.89 | 0.90 | 0.93 |
+
+(n = 2 would miss S11 and P1dB; the checks hold at every size.)
+
+Monte Carlo (schematic view, tt, 20 samples, seeds 1–20; the table's run is on the extracted
+view): s21_avg 11.33 ± 0.03 dB (11.26 … 11.37), pdc 38.9 ± 0.6 mW (37.8 … 39.9); 4.6 s wall.
+
+## Run times (8 cores, one thread per ngspice)
+
+| bench | one run |
+|---|---|
+| sp (op + 300-point sp), ac, op | ~1 s each |
+| pss, one power | 4–6 s (−30 … 0 dBm), up to 15–19 s deep in compression |
+| en (115 ns) | 38 s alone, 40–55 s with 7 others running |
+| short form, one corner | 14 pss runs, ~45 s wall |
+| short form, five corners | ~150 s wall |
+| full form, tt | 45 pss runs, ~62 s wall |
+| sizes 2–6 at tt, short form, one after the other | ~340 s wall (n = 6: en 83 s, pss up to 32 s a point) |
+| Monte Carlo, 20 samples | ~5 s wall |
+
+Generating the netlist costs ~13 s (the tiler's line sizing, `amplifier.sizing`, cached per
+size); the kit tests (tt, the enable run shortened to 45 ns past the edge, and a 3-sample
+Monte Carlo) take ~50 s.
