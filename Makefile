@@ -18,10 +18,12 @@ NPROC  := $(shell nproc 2>/dev/null || echo 2)
 FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng \
           term_narrow term_short pad_no_dfpad \
           bias_enable_half bias_ratio bias_short bias_spacing bias_no_ring bias_half_enable \
-          dcblock_short
+          dcblock_short \
+          amp_gain_half amp_term_short amp_spacing amp_no_ring amp_open amp_spiral_turn
 
 .PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection \
         termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes sweep \
+        amp-layout amp-fill amp-post \
         check test clean $(addprefix fault-,$(FAULTS))
 
 all: setup
@@ -38,8 +40,8 @@ $(VENV)/.installed: requirements.txt
 
 # --- the flow (each step: python -m onrung.flow <step>)
 flow: signoff sims faults
-signoff: drc lvs guard extract spiral termination pad bias-layout dcblock
-sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc amp-size amp-sim amp-mc amp-sizes
+signoff: drc lvs guard extract spiral termination pad bias-layout dcblock amp-layout amp-fill
+sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc amp-size amp-sim amp-mc amp-sizes amp-post
 faults: $(addprefix fault-,$(FAULTS))
 
 layout: setup
@@ -55,6 +57,14 @@ amp-size: sim sim-extracted pad dcblock
 	$(FLOW) $@
 amp-sim amp-mc amp-sizes sweep: extract termination bias-layout dcblock
 	$(FLOW) $@
+# the laid-out block: drawn from the cells' generators (its own run folder), then filled and
+# simulated from its own extraction
+amp-layout: setup
+	$(FLOW) $@
+amp-fill amp-post: amp-layout
+	$(FLOW) $@
+# the gain-width fault is planted in the block's own extraction
+fault-amp_gain_half: amp-layout
 $(addprefix fault-,$(FAULTS)): setup
 	$(FLOW) $@
 

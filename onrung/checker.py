@@ -34,8 +34,8 @@ def required_signoff(faults: bool = True) -> list[str]:
     from onrung.cells.termination import steps as term
     for mod in (term, pad, bias, dcb):
         req += mod.required(faults)
-    from onrung.cells.amplifier import steps as amp
-    req += amp.required()
+    from onrung.cells.amplifier import layout_steps as amp_lay, steps as amp
+    req += amp.required() + amp_lay.required(faults)
     try:
         from onrung.cells.spiral import report, signoff as ss
         req += ["spiral sweep finished", "spiral model finished"]

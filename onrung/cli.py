@@ -9,6 +9,8 @@
     onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
     onrung amp --cells N spice|cdl|s2p|sizing [--view schematic|extracted]
                [--corner tt|ss|ff --temp T] -o FILE
+    onrung amp --cells N gds|lef [--unfilled] -o FILE   (the laid-out block: Magic, swaps,
+               fill; LEF from the signed-off GDS)
     onrung flow <step> [...]
 
 Every output is written to a temporary file beside FILE and moved into place only
@@ -218,7 +220,9 @@ def _amp(a) -> int:
         return _refuse(prog, e)
 
     def write(tmp: Path) -> None:
-        if a.view_kind == "spice":
+        if a.view_kind in ("gds", "lef"):
+            _amp_layout_view(p, a, tmp)
+        elif a.view_kind == "spice":
             tmp.write_text(A.spice(p, a.view, extracted))
         elif a.view_kind == "cdl":
             tmp.write_text(A.cdl(p))
@@ -230,8 +234,39 @@ def _amp(a) -> int:
             mos, res, cap = AMP_CORNERS[a.corner]
             corner = {"mos": mos, "res": res, "cap": cap, "temp": a.temp}
             bench.write_s2p_for(p, a.view, extracted, corner, tmp)
+    if a.view_kind in ("gds", "lef"):
+        what = ("GDS of the laid-out block" + (", unfilled" if a.unfilled else ", filled")
+                if a.view_kind == "gds" else "LEF of the laid-out block")
+        return write_view(prog, a.output, write, f"{what} {p.cell}")
     return write_view(prog, a.output, write, f"{a.view_kind} of {p.cell} ({a.view} view"
                       + (f", {a.corner} {a.temp:g} C" if a.view_kind == "s2p" else "") + ")")
+
+
+#: the block's pins in its LEF (direction, use)
+AMP_LEF_PINS = {"rfin": {"direction": "INPUT", "use": "ANALOG"},
+                "rfout": {"direction": "OUTPUT", "use": "ANALOG"},
+                "vdd": {"direction": "INOUT", "use": "POWER"},
+                "en": {"direction": "INPUT", "use": "SIGNAL"},
+                "sub": {"direction": "INOUT", "use": "GROUND"}}
+
+
+def _amp_layout_view(p, a, tmp: Path) -> None:
+    """Draw the block in build/cli/<cell>/ (a run folder of its own), fill it for ``gds``
+    (unless --unfilled), or write its LEF from the unfilled GDS."""
+    from onrung.cells.amplifier import layout as L
+    repo = Path(__file__).resolve().parents[1]
+    run = repo / "build" / "cli" / p.cell
+    al = L.build(p, run / "gds")
+    if a.view_kind == "lef":
+        from onrung.views.lef import write_lef
+        write_lef(al.gds, al.cell, AMP_LEF_PINS, tmp)
+    elif a.unfilled:
+        shutil.copyfile(al.gds, tmp)
+    else:
+        from onrung.signoff.fill import fill
+        out = run / "filled" / f"{al.cell}_filled.gds"
+        fill(al.gds, out, al.cell, run / "filled")
+        shutil.copyfile(out, tmp)
 
 
 def main(argv=None) -> int:
@@ -271,12 +306,13 @@ def main(argv=None) -> int:
     gp.add_argument("-o", "--output", required=True)
 
     ap_ = sub.add_parser("amp", help="the N-cell amplifier: netlists, Touchstone, sizing table")
-    ap_.add_argument("view_kind", choices=("spice", "cdl", "s2p", "sizing"))
+    ap_.add_argument("view_kind", choices=("spice", "cdl", "s2p", "sizing", "gds", "lef"))
     ap_.add_argument("--cells", type=int, required=True, help="number of gain cells (2..6)")
     ap_.add_argument("--view", default="schematic", choices=("schematic", "extracted"),
                      help="the cells' views the amplifier is built from (extracted: the flow's)")
     ap_.add_argument("--corner", default="tt", choices=tuple(AMP_CORNERS), help="s2p: process corner")
     ap_.add_argument("--temp", type=float, default=27.0, help="s2p: temperature, C")
+    ap_.add_argument("--unfilled", action="store_true", help="gds: the block before fill")
     ap_.add_argument("-o", "--output", required=True)
 
     fl = sub.add_parser("flow", help="a flow step (python -m onrung.flow)")

@@ -25,6 +25,9 @@ Steps (the Makefile chains them; each writes its result under build/results/):
   amp-mc         the amplifier's fixed-seed Monte Carlo (the table's mc rows)
   amp-sizes      the other sizes at tt (extracted cells), printed beside the table
   sweep          the full forms (1 dB power steps) of amp-sim and amp-sizes
+  amp-layout     the table's size laid out whole: DRC, LVS, guard ring, extraction, views
+  amp-fill       fill on a copy of the block, then the full deck with density
+  amp-post       the post-layout view at every corner, the checks, the Monte Carlo
   fault-<name>   one planted fault (FAULTS below)
   check          the checker's table (exit 1 on a miss)
 
@@ -280,18 +283,20 @@ FAULTS = ("mis_size", "short", "open", "spacing", "no_ring", "pin_swap", "cdl_pi
 
 def _cell_steps():
     """Steps and faults of the cells that have their own step module."""
-    from onrung.cells.amplifier import steps as amp
+    from onrung.cells.amplifier import layout_steps as amp_lay, steps as amp
     from onrung.cells.bias import steps as bias
     from onrung.cells.dcblock import steps as dcb
     from onrung.cells.pad import steps as pad
     from onrung.cells.termination import steps as term
     st = {"termination": term.step, "pad": pad.step, "bias-sim": bias.sim, "bias-mc": bias.mc,
           "bias-layout": bias.layout, "dcblock": dcb.step, "amp-size": amp.size,
-          "amp-sim": amp.sim, "amp-mc": amp.mc, "amp-sizes": amp.sizes, "sweep": amp.sweep}
+          "amp-sim": amp.sim, "amp-mc": amp.mc, "amp-sizes": amp.sizes, "sweep": amp.sweep,
+          "amp-layout": amp_lay.layout, "amp-fill": amp_lay.fill, "amp-post": amp_lay.post}
     fl = {**{f: (term.fault, term.fault_record) for f in term.FAULTS},
           **{f: (dcb.fault, dcb.fault_record) for f in dcb.FAULTS},
           **{f: (pad.fault, pad.fault_record) for f in pad.FAULTS},
-          **{f: (bias.fault, bias.fault_record) for f in bias.FAULTS}}
+          **{f: (bias.fault, bias.fault_record) for f in bias.FAULTS},
+          **{f: (amp_lay.fault, amp_lay.fault_record) for f in amp_lay.FAULTS}}
     return st, fl
 
 
@@ -322,7 +327,10 @@ def _writes(step: str) -> list[str]:
     if step in ("amp-sim", "amp-mc"):
         mc = step == "amp-mc"
         return [f"amplifier/{v}/{c}" for v, c in s.required_runs("amplifier")
-                if c.startswith("mc_") == mc] + ([] if mc else ["study/amplifier/schematic_tt"])
+                if c.startswith("mc_") == mc and v != "postlayout"] + (
+            [] if mc else ["study/amplifier/schematic_tt"])
+    if step == "amp-post":
+        return [f"amplifier/{v}/{c}" for v, c in s.required_runs("amplifier") if v == "postlayout"]
     if step == "amp-size":
         return ["study/amplifier/sizing"]
     if step == "amp-sizes":

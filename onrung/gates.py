@@ -85,6 +85,11 @@ GATES: dict[str, Gate] = {g.name: g for g in (
        "current, 0 V probes)) - 1", min=-0.01, max=0.01),
     _g("amp.settle_vs_est", "", "enable settling (1 dB) / (bias cell's first-order estimate "
        "with the input DC block on its feed + the lines' delay)", min=0.67, max=1.5),
+    _g("amp.section_M", "", "sum of a line section's run-to-section partial mutual inductances "
+       "(filament method) / the section's inductance: the route models leave it out",
+       min=-0.02, max=0.02),
+    _g("amp.layout_vs_sizing_L", "", "a line section's series inductance as laid out (spiral "
+       "model + route models of its drawn runs) / its target from Eq. (5) - 1", min=-0.01, max=0.01),
     _g("guard.failures", "findings", "guard-ring findings (gates outside a closed, contacted, "
        "Metal1-covered p+ ring labelled sub)", max=0),
     _g("extract.instance_diff", "instances", "extracted (w, ng) instances not in the schematic", max=0),

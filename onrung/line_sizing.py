@@ -20,6 +20,13 @@ Eq. (5) of ref. 000 is the image impedance of the T-section L/2 - C - L/2:
   on-chip DC block's two sides too: its 12 pF is a short at RF) is matched by extra series
   inductance C_port Z0^2 on the first gate spiral and the last drain spiral (ref. 000: "LG1
   set a little larger to match the parasitic capacitance of the input pad").
+* Wiring (the layout-aware sizing, onrung.cells.amplifier.floorplan): a section's runs of line
+  metal carry inductance in series with its spiral (``l_wire_*``, per section) and capacitance
+  at its nodes (``c_wire_*``, per node); a tap from the line to a cell is a series inductance
+  ahead of the cell's capacitance, which the line then sees enlarged, C / (1 - w^2 L_tap C) at
+  the design frequency.  The spiral of a section supplies what the wiring does not: its target
+  is the section's inductance less the wiring's.  A section named in ``bar_only`` has no spiral:
+  its run alone makes the section's inductance (the floorplan sets the run's length).
 * Spirals: for every section, the smallest spiral of the family (outer diameter) whose Q at
   the design frequency is at least ``Q_MIN``, among nr 1..3 and w in ``W_CHOICES`` (d solved
   by the model's ``design_for``), within ``OUTER_LIMIT``; the highest-Q one where none
@@ -40,6 +47,9 @@ J_TM2 = 6e-3                 # A per um of TopMetal2 width: assumed DC limit (do
 Q_MIN = 10.0                 # at the design frequency: a spiral's loss then stays under ~0.25 dB
 #                              a section; among those, the smallest (area, coupling, its own C)
 N_MIN, N_MAX = 2, 6
+
+
+L_SPIRAL_MIN = 45e-12       # H: below this a section needs no spiral but a shorter run
 
 
 class SizingError(ValueError):
@@ -103,12 +113,19 @@ def _shunt_c(m, f: float, side: str) -> float:
 class Spiral:
     """One line section's spiral: its target, the family's pick, its model at f."""
     name: str
-    L_target: float
-    params: object = None        # SpiralParams
+    L_target: float              # the spiral's own target (H): the section's less its wiring
+    params: object = None        # SpiralParams; None: a bar-only section (no spiral)
     L_model: float = 0.0         # DC inductance of the model (H)
     Q: float = 0.0
     c_a: float = 0.0             # shunt C at LA, F
     c_b: float = 0.0             # shunt C at LB, F
+    L_section: float = 0.0       # H, the whole section (spiral + wiring)
+    L_wire: float = 0.0          # H, the section's wiring
+
+    @property
+    def L_total(self) -> float:
+        """Series inductance of the section as built: spiral model (or none) plus wiring."""
+        return self.L_model + self.L_wire
 
     def as_dict(self) -> dict:
         d = {k: v for k, v in asdict(self).items() if k != "params"}
@@ -135,6 +152,22 @@ def pick_spiral(name: str, L: float, f: float, keep=None, i_dc: float = 0.0) -> 
     p, q = best
     m = M.model(p)
     return Spiral(name, L, p, m.L_dc, q, _shunt_c(m, f, "A"), _shunt_c(m, f, "B"))
+
+
+def _section(t: Targets, name: str, L_section: float, L_wire: float, f: float, keep=None,
+             i_dc: float = 0.0) -> Spiral:
+    """The spiral of one section: the section's inductance less its wiring's (or none, for a
+    bar-only section, whose run the floorplan makes L_section long)."""
+    if name in t.bar_only:
+        return Spiral(name, 0.0, None, 0.0, 0.0, 0.0, 0.0, L_section, L_section)
+    L = L_section - L_wire
+    if L < L_SPIRAL_MIN:
+        raise SizingError(f"{name}: the wiring's {L_wire * 1e12:.0f} pH leaves {L * 1e12:.0f} pH of "
+                          f"the section's {L_section * 1e12:.0f} pH for a spiral (< "
+                          f"{L_SPIRAL_MIN * 1e12:.0f} pH): the floorplan must shorten the runs")
+    sp = pick_spiral(name, L, f, keep, i_dc)
+    sp.L_section, sp.L_wire = L_section, L_wire
+    return sp
 
 
 def _best(L_pH: int, f: float, cands):
@@ -168,6 +201,14 @@ class Targets:
     i_cell: float = 12.0e-3      # A, a cell's DC drain current hot (ff 85 C, where EM is judged)
     r_gl_ratio: float = 1.0      # R_GL / Z0 (ref. 000 used 1.16; docs/line_sizing.md)
     iterations: int = 6
+    # wiring from the floorplan (empty: the schematic sizing of issue 7, no wiring)
+    l_wire_gate: tuple = ()      # H per gate section (n + 1): in, 1-2, ..., end
+    l_wire_drain: tuple = ()     # H per drain section (n + 1): rev, 1-2, ..., out
+    c_wire_gate: tuple = ()      # F per gate node (n)
+    c_wire_drain: tuple = ()     # F per drain node (n)
+    l_tap_gate: float = 0.0      # H, gate line to a cell's input
+    l_tap_drain: float = 0.0     # H, a cell's output to the drain line
+    bar_only: tuple = ()         # section names without a spiral
 
     def check(self) -> "Targets":
         if isinstance(self.n, bool) or not isinstance(self.n, int) or not N_MIN <= self.n <= N_MAX:
@@ -177,7 +218,27 @@ class Targets:
             v = getattr(self, k)
             if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= 0:
                 raise SizingError(f"{k} = {v!r} must be a positive number")
+        for k, n_want in (("l_wire_gate", self.n + 1), ("l_wire_drain", self.n + 1),
+                          ("c_wire_gate", self.n), ("c_wire_drain", self.n)):
+            v = getattr(self, k)
+            if v and len(v) != n_want:
+                raise SizingError(f"{k} has {len(v)} values, {n_want} expected for {self.n} cells")
+            for x in v:
+                if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or x < 0:
+                    raise SizingError(f"{k}: {x!r} must be a number >= 0")
+        for k in ("l_tap_gate", "l_tap_drain"):
+            v = getattr(self, k)
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+                raise SizingError(f"{k} = {v!r} must be a number >= 0")
         return self
+
+    def c_cell(self, c: float, l_tap: float) -> float:
+        """A cell's capacitance as the line sees it through its tap at the design frequency."""
+        x = (2 * math.pi * self.f_design) ** 2 * l_tap * c
+        if x >= 0.5:
+            raise SizingError(f"tap of {l_tap * 1e12:.0f} pH ahead of {c * 1e15:.0f} fF resonates "
+                              f"near the design frequency: shorten the tap")
+        return c / (1 - x)
 
 
 @dataclass
@@ -202,16 +263,29 @@ class Sizing:
                 "r_dl": self.r_dl, "iterations": self.iterations}
 
 
-def size(t: Targets) -> Sizing:
-    """Size both lines for ``t.n`` cells (see the module docstring)."""
+def size(t: Targets, keep=None) -> Sizing:
+    """Size both lines for ``t.n`` cells (see the module docstring).
+
+    ``keep``: a previous sizing whose spiral families (nr, w) are tried first, section by
+    section (the layout-aware iteration re-sizes the same families; a family that no longer
+    reaches its target is chosen again among all)."""
     t.check()
     n, z0, f = t.n, t.z0, t.f_design
     zd = drain_impedances(n, z0, t.z_drain_max)
     s = Sizing(t, z_drain=zd, r_gl=round(t.r_gl_ratio * z0, 1), r_dl=round(zd[0], 1))
     gate_keep: list = []
     drain_keep: list = []
-    cg = [t.cin] * n
-    cd = [t.cout] * n
+    if keep is not None and len(keep.gate) == n + 1 and len(keep.drain) == n + 1:
+        gate_keep = [(sp.params.nr, sp.params.w) if sp.params else None for sp in keep.gate]
+        drain_keep = [(sp.params.nr, sp.params.w) if sp.params else None for sp in keep.drain]
+    cin = t.c_cell(t.cin, t.l_tap_gate)
+    cout = t.c_cell(t.cout, t.l_tap_drain)
+    cwg = list(t.c_wire_gate) or [0.0] * n
+    cwd = list(t.c_wire_drain) or [0.0] * n
+    lwg = list(t.l_wire_gate) or [0.0] * (n + 1)
+    lwd = list(t.l_wire_drain) or [0.0] * (n + 1)
+    cg = [cin + c for c in cwg]
+    cd = [cout + c for c in cwd]
     prev = None
     for it in range(1, t.iterations + 1):
         # gate line: uniform, sized on the heaviest node
@@ -222,16 +296,16 @@ def size(t: Targets) -> Sizing:
         d_targets = ([("drain rev", Ld[0] / 2)]
                      + [(f"drain {k}-{k + 1}", (Ld[k - 1] + Ld[k]) / 2) for k in range(1, n)]
                      + [("drain out", Ld[-1] / 2 + t.c_port_out * z0 * z0)])
-        gate = [pick_spiral(nm, L, f, gate_keep[i] if gate_keep else None)
+        gate = [_section(t, nm, L, lwg[i], f, gate_keep[i] if gate_keep else None)
                 for i, (nm, L) in enumerate(g_targets)]
         # the drain current enters at the output: drain spiral i carries cells 1..i
-        drain = [pick_spiral(nm, L, f, drain_keep[i] if drain_keep else None, i * t.i_cell)
+        drain = [_section(t, nm, L, lwd[i], f, drain_keep[i] if drain_keep else None, i * t.i_cell)
                  for i, (nm, L) in enumerate(d_targets)]
-        gate_keep = [(sp.params.nr, sp.params.w) for sp in gate]
-        drain_keep = [(sp.params.nr, sp.params.w) for sp in drain]
+        gate_keep = [(sp.params.nr, sp.params.w) if sp.params else None for sp in gate]
+        drain_keep = [(sp.params.nr, sp.params.w) if sp.params else None for sp in drain]
         # node k sits between spiral k (its LB) and spiral k+1 (its LA)
-        cg = [t.cin + gate[k].c_b + gate[k + 1].c_a for k in range(n)]
-        cd = [t.cout + drain[k].c_b + drain[k + 1].c_a for k in range(n)]
+        cg = [cin + cwg[k] + gate[k].c_b + gate[k + 1].c_a for k in range(n)]
+        cd = [cout + cwd[k] + drain[k].c_b + drain[k + 1].c_a for k in range(n)]
         key = [sp.params for sp in gate + drain]
         s.gate, s.drain, s.L_gate, s.L_drain, s.iterations = gate, drain, Lg, Ld, it
         s.c_gate_node, s.c_drain_node = cg, cd
@@ -261,8 +335,13 @@ def table(s: Sizing) -> str:
              f"{'d':>7s} {'outer':>7s}  cell"]
     for sp in s.gate + s.drain:
         p = sp.params
+        wire = f"  wiring {sp.L_wire * 1e12:.1f} pH of {sp.L_section * 1e12:.1f}" if sp.L_wire else ""
+        if p is None:
+            lines.append(f"  {sp.name:12s} {'-':>9s} {'-':>9s} {'-':>5s} {'-':>3s} {'-':>5s} {'-':>7s} "
+                         f"{'-':>7s}  bar only{wire}")
+            continue
         lines.append(f"  {sp.name:12s} {sp.L_target * 1e12:9.1f} {sp.L_model * 1e12:9.1f} {sp.Q:5.1f} "
-                     f"{p.nr:3d} {p.w:5.1f} {p.d:7.2f} {p.outer:7.1f}  {p.cell_name}")
+                     f"{p.nr:3d} {p.w:5.1f} {p.d:7.2f} {p.outer:7.1f}  {p.cell_name}{wire}")
     return "\n".join(lines)
 
 

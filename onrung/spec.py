@@ -14,7 +14,6 @@ REQUIRED = ("name", "block", "bench", "figure", "unit", "kind", "brief")
 
 #: the blocks the table may name, and the benches that measure each.  A row naming
 #: anything else is an error (a typo would otherwise drop the row silently).
-#: The amplifier benches are planned (issue 7); their rows stay on not_yet_met.
 BENCHES = {
     "gain_cell": ("gain_cell",),
     "term_gate": ("termination",),

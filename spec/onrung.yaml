@@ -37,13 +37,14 @@ conditions:
     output_tee: "external bias tee at rfout: 100 nH choke, 100 uF DC block"
     corners: [tt, ss_m40, ss_85, ff_m40, ff_85]
     # extracted: built from the cells' extracted netlists (the first milestone); postlayout:
-    # the whole block's own extraction (issue 8) — a row counts as met only when the laid-out,
-    # signed-off block meets it.  The amplifier built from the cells' schematic netlists is
+    # the whole block's own extraction (issue 8, make amp-layout / amp-post) — a row counts as
+    # met only when the laid-out, signed-off block meets it.  The amplifier built from the cells' schematic netlists is
     # run at tt and printed beside the table.
     views: [extracted, postlayout]
     # the other sizes the tiler builds are measured at tt and printed beside the table
     sizes: [2, 3, 4, 5, 6]
-    mc: {view: extracted, corner: tt, samples: 20, seed: 1, rows: [amplifier.s21_avg, amplifier.pdc]}
+    # the Monte Carlo runs on the laid-out block's own extraction (issue 8)
+    mc: {view: postlayout, corner: tt, samples: 20, seed: 1, rows: [amplifier.s21_avg, amplifier.pdc]}
   gain_cell:
     vdd_V: 1.2
     z0_ohm: 50
@@ -465,10 +466,6 @@ rows:
     conditions: {f_GHz: 2, from: "|1 / Y21|, a and b ports, sub grounded"}
     derivation: docs/line_sizing.md#dcblock
 
-not_yet_met:
-  - amplifier.s21_avg
-  - amplifier.s11
-  - amplifier.s22
-  - amplifier.p1db
-  - amplifier.pdc
-  - amplifier.enable_settle
+# v0.1 (issue 8): the six amplifier rows are met on the laid-out block's own extraction
+# (postlayout) at every corner and over the Monte Carlo; from here a miss fails CI.
+not_yet_met: []

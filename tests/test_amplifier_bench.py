@@ -395,9 +395,11 @@ def test_check_d_settle_vs_estimate():
 
 
 def test_line_delay_is_the_sum_of_sections():
-    class Sp:
+    class Sp:                    # a section: its spiral's model L and its runs' (layout-aware)
         def __init__(self, L):
-            self.L_model = L
+            self.L_model = 0.75 * L
+            self.L_wire = 0.25 * L
+            self.L_total = L
 
     class Sz:
         gate = [Sp(400e-12), Sp(600e-12), Sp(600e-12), Sp(300e-12)]

@@ -19,6 +19,8 @@ OTHER = {
              "t_off_ns": 2.0},
     "pad": {"c_sig_fF": 20.0},
     "dcblock": {"x_2g": 6.5},
+    "amplifier": {"s21_avg": 10.0, "s11_max": -14.0, "s22_max": -11.0, "p1db_out": 5.0,
+                  "pdc": 40.0, "t_settle": 30.0, "pae": 8.0, "s21_ripple": 1.5},
 }
 
 
@@ -57,14 +59,23 @@ def test_required_runs_come_from_the_table():
     assert ("schematic", "mc_tt") in runs and len(runs) == 11
 
 
-def test_all_cell_rows_met_amplifier_listed():
+def test_all_rows_met_nothing_listed():
+    """v0.1: the table's not_yet_met list is empty and every row is met: nothing listed."""
+    assert S.not_yet_met == ()
     fails, text = _run(_recs())
     assert fails == []
     nym = text.split("not yet met")[1]
-    for n in S.not_yet_met:
-        assert n in nym
-    assert "gain_cell" not in nym
-    assert "brief: S21 average >= 6 dB" in nym
+    assert "(none)" in nym.split("\n\n")[0]
+
+
+def test_amplifier_row_miss_fails_now():
+    """From the first release on, a miss of an amplifier row fails CI (not_yet_met is empty)."""
+    recs = _recs()
+    for r in recs:
+        if r["block"] == "amplifier" and r["corner"] == "ss_85":
+            r["figures"]["s22_max"] = -8.4          # just past the row's -8.5 dB
+    fails, text = _run(recs)
+    assert fails == ["amplifier.s22"] and "FAILS CI" in text
 
 
 def test_cell_row_miss_fails():
@@ -158,14 +169,16 @@ def test_binding_row_not_evaluated_fails(tmp_path):
     views = text.index("    views: [extracted, postlayout]\n", amp)
     y = text[:views] + "    views: []\n" + text[views + len("    views: [extracted, postlayout]\n"):]
     y = y.replace(", rows: [amplifier.s21_avg, amplifier.pdc]}", "}").replace(
-        "    mc: {view: extracted, corner: tt, samples: 20, seed: 1}\n", "", 1)
+        "    mc: {view: postlayout, corner: tt, samples: 20, seed: 1}\n", "", 1)
     p = tmp_path / "s.yaml"
     p.write_text(y)
     sp = spec.load(p)
     assert sp.required_runs("amplifier") == []
+    binding = [r.name for r in sp.block_rows("amplifier") if r.binding]
     fails, text = _run(_recs(), sp=sp)
-    assert fails == [] and "not evaluated" in text          # amplifier rows are on not_yet_met
-    p.write_text(y.replace("  - amplifier.pdc\n", ""))
+    assert sorted(fails) == sorted(binding) and "not evaluated" in text
+    listed = [n for n in binding if n != "amplifier.pdc"]      # listed rows pass, pdc does not
+    p.write_text(y.replace("not_yet_met: []", "not_yet_met:\n" + "".join(f"  - {n}\n" for n in listed)))
     fails, text = _run(_recs(), sp=spec.load(p))
     assert fails == ["amplifier.pdc"]
 

@@ -87,13 +87,22 @@ def test_amplifier_netlists_for_every_size(n):
     sp, cdl = A.spice(p), A.cdl(p)
     assert f".subckt amp_n{n} rfin rfout vdd en sub" in sp and f".SUBCKT amp_n{n} rfin rfout vdd en sub" in cdl
     body = sp.split(f".subckt amp_n{n}")[1]
-    assert body.count(" gain_cell\n") == n and body.count("XLg") == n + 1 and body.count("XLd") == n + 1
+    # the gate line's last section and the drain line's are runs (no spiral): n spirals each
+    assert body.count(" gain_cell\n") == n and body.count("XLg") == n and body.count("XLd") == n
+    assert body.count("XRtg") == n and body.count("XRtd") == n      # every cell on its taps
     assert "XTG gt vgb sub termination_r50" in body and "XB vdd en vgb vcas sub bias" in body
     assert "XCblk rfin gin sub dcblock" in body
     # the same instances in both views (pads are labelled nets: not in the CDL)
     inst = lambda t, s: sorted(l.split()[0] for l in t.split(s)[1].splitlines() if l.startswith("X"))  # noqa: E731
-    assert [x for x in inst(sp, f".subckt amp_n{n}") if not x.startswith("XP")] == \
+    # (runs are metal: one net in the CDL, a route model in the simulation netlist)
+    assert [x for x in inst(sp, f".subckt amp_n{n}") if not x.startswith(("XP", "XR"))] == \
         inst(cdl, f".SUBCKT amp_n{n}")
+    assert "XR" not in cdl.split(f".SUBCKT amp_n{n}")[1]
+    # every subcircuit the amplifier calls is defined in the file (the pads' views included)
+    defined = {l.split()[1] for l in sp.splitlines() if l.lower().startswith(".subckt ")}
+    called = {l.split()[-1] for l in body.splitlines() if l.startswith("X")}
+    assert called <= defined, called - defined
+    assert any(c.startswith("pad_gsg") for c in called)
     # no ideal element inside the amplifier: every instance is a cell of ours
     assert not any(l[:1] in "VILCRE" for l in body.splitlines() if l and not l.startswith("*"))
 

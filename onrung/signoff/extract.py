@@ -58,7 +58,8 @@ VARIANTS = {"": dict(pre_layout=1), "_pl0": dict(pre_layout=0),
 
 def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
             series_r: dict[str, float] | None = None, timeout: float = 300,
-            variants: dict | None = None, blackboxes: dict | None = None) -> PexResult:
+            variants: dict | None = None, blackboxes: dict | None = None,
+            **reduce_kw) -> PexResult:
     """Extract ``cell`` from the .mag files in ``layout_dir`` inside ``run_dir``.
 
     ``series_r``: lumped pin resistances (from :func:`resistance_report`) to add.
@@ -90,7 +91,7 @@ def extract(layout_dir: Path, cell: str, pins: tuple[str, ...], run_dir: Path,
     try:
         for suffix, opts in variants.items():
             text, s = pex_reduce.reduce(raw.read_text(), cell, pins, series_r=series_r,
-                                        blackboxes=blackboxes, **opts)
+                                        blackboxes=blackboxes, **{**reduce_kw, **opts})
             (run_dir / f"{cell}_pex{suffix}.spice").write_text(text)
             if suffix == "":
                 summary = s

@@ -1,7 +1,8 @@
 """Repair a Magic-written GDS in place and swap drawn cells in for their stubs
 (run with $PYTHON_EXE, which has klayout).
 
-Usage: python gds_post.py FILE.gds [CELL=DRAWN.gds ...] [--drop-text=NAME ...]
+Usage: python gds_post.py FILE.gds [CELL=DRAWN.gds ...] [--drop-text=[CELL:]NAME ...]
+       [--boundary=X0,Y0,X1,Y1]
 Prints ``ONRUNG_POST {json}``: what was added and swapped.
 
 1. EXTBlock.  Magic's GDS writer drops the EXTBlock layer (111/0) of the rppd resistor
@@ -14,9 +15,12 @@ Prints ``ONRUNG_POST {json}``: what was added and swapped.
    cell another generator draws, e.g. a spiral) loses its shapes and takes every shape
    of the cell of the same name in DRAWN.gds, in the same cell coordinates.  A stub named
    but absent, or a drawn file without that cell, is an error (exit 1).
-3. Internal net names.  ``--drop-text=NAME``: texts NAME in the top cell are removed.  Magic
+3. Internal net names.  ``--drop-text=NAME``: texts NAME are removed from the top cell
+   (``--drop-text=CELL:NAME``: from cell CELL).  Magic
    needs a label to name an internal net (the extraction reports its R and C by name), but
    the kit's LVS makes every top-cell label a pin; the GDS therefore carries only the pins.
+4. Outline.  ``--boundary=X0,Y0,X1,Y1`` (µm): a prBoundary (189/0) rectangle in the top cell,
+   the block's stated outline (the density deck and the fill take the chip area from it).
 """
 import json
 import os
@@ -71,20 +75,44 @@ def swap(ly: db.Layout, name: str, drawn_path: str) -> int:
 
 
 def drop_texts(ly: db.Layout, names: set) -> int:
-    top = ly.top_cell()
+    """Remove texts NAME from the top cell, and ``CELL:NAME`` from cell CELL (a hierarchy's
+    leaves carry their own internal names)."""
     n = 0
-    for li in ly.layer_indexes():
-        gone = [s for s in top.shapes(li).each() if s.is_text() and s.text.string in names]
-        for s in gone:
-            top.shapes(li).erase(s)
-        n += len(gone)
+    want: dict = {}
+    top = ly.top_cell().name
+    for nm in names:
+        cell, _, text = nm.rpartition(":")
+        want.setdefault(cell or top, set()).add(text)
+    for cell in ly.each_cell():
+        names = want.get(cell.name)
+        if not names:
+            continue
+        for li in ly.layer_indexes():
+            gone = [s for s in cell.shapes(li).each() if s.is_text() and s.text.string in names]
+            for s in gone:
+                cell.shapes(li).erase(s)
+            n += len(gone)
     return n
+
+
+PR_BOUNDARY = (189, 0)
+
+
+def boundary(ly: db.Layout, box_um: str) -> None:
+    """The block's outline: one prBoundary (189/0) rectangle in the top cell."""
+    x0, y0, x1, y1 = (float(v) for v in box_um.split(","))
+    li = ly.layer(*PR_BOUNDARY)
+    ly.top_cell().shapes(li).insert(db.DBox(x0, y0, x1, y1))
 
 
 def main(path: str, args: list[str]) -> dict:
     ly = db.Layout()
     ly.read(path)
     done = {"extblock_added": extblock(ly), "swapped": {}, "texts_dropped": 0}
+    for a in args:
+        if a.startswith("--boundary="):
+            boundary(ly, a.split("=", 1)[1])
+            done["boundary"] = a.split("=", 1)[1]
     drop = {a.split("=", 1)[1] for a in args if a.startswith("--drop-text=")}
     for arg in args:
         if arg.startswith("--"):
@@ -93,7 +121,7 @@ def main(path: str, args: list[str]) -> dict:
         done["swapped"][name] = swap(ly, name, drawn)
     if drop:
         done["texts_dropped"] = drop_texts(ly, drop)
-    if done["extblock_added"] or done["swapped"] or done["texts_dropped"]:
+    if done["extblock_added"] or done["swapped"] or done["texts_dropped"] or done.get("boundary"):
         tmp = path + ".tmp"
         opt = db.SaveLayoutOptions()
         opt.format = "GDS2"

@@ -172,21 +172,30 @@ def finger_diffs(devices: list[dict], cdl: str, topcell: str) -> dict[str, int]:
 
     Layout fingers: the number of gate regions the deck merged into the device
     (``layout_parts``).  CDL fingers: the sum of ng*m over the CDL devices on the
-    same class and nets (the deck merges those the same way)."""
-    cdl_devs = cdl_mos(cdl, topcell)
-
+    same class and nets (the deck merges those the same way), in the device's own circuit
+    (a hierarchy is compared cell by cell; keys ``<circuit>/<device>`` below the top)."""
     def key(cls, nets):
         return (cls.lower(), nets["G"].upper(), nets["B"].upper(),
                 frozenset((nets["S"].upper(), nets["D"].upper())))
-    want: dict = {}
-    for d in cdl_devs:
-        k = key(d["class"], d)
-        want[k] = want.get(k, 0) + d["fingers"]
+    wants: dict = {}
+
+    def want_for(circuit: str) -> dict:
+        if circuit not in wants:
+            w: dict = {}
+            for d in cdl_mos(cdl, circuit):
+                k = key(d["class"], d)
+                w[k] = w.get(k, 0) + d["fingers"]
+            wants[circuit] = w
+        return wants[circuit]
     out = {}
     for dev in devices:
         cls = dev.get("class", "")
         if "mos" not in cls.lower() or "schematic_nets" not in dev or "layout_parts" not in dev:
             continue
+        circuit = dev.get("circuit") or topcell
         k = key(cls, {t: (n or "?") for t, n in dev["schematic_nets"].items()})
-        out[dev.get("schematic", "?")] = int(dev["layout_parts"]) - want.get(k, 0)
+        name = dev.get("schematic", "?")
+        if circuit.lower() != topcell.lower():
+            name = f"{circuit}/{name}"
+        out[name] = int(dev["layout_parts"]) - want_for(circuit).get(k, 0)
     return out

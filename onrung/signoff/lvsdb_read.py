@@ -70,9 +70,10 @@ def _num(v):
     return v if math.isfinite(v) else None
 
 
-def device_entry(dp) -> dict:
+def device_entry(dp, circuit: str = "") -> dict:
     a, b = attr(dp, "first"), attr(dp, "second")
-    out = {"status": status_name(attr(dp, "status")), "layout": obj_name(a), "schematic": obj_name(b)}
+    out = {"status": status_name(attr(dp, "status")), "layout": obj_name(a), "schematic": obj_name(b),
+           "circuit": circuit}
     for side, d in (("layout", a), ("schematic", b)):
         if d is None:
             continue
@@ -112,6 +113,7 @@ def main(path: str, top: str) -> dict:
             reasons.append(f"circuit {obj_name(a)}/{obj_name(b)}: {st}" + (f" ({msg})" if msg else ""))
         if a is None or b is None:
             continue
+        is_top = top.lower() in names
         for kind, it in (("nets", xref.each_net_pair(cp)), ("devices", xref.each_device_pair(cp)),
                          ("pins", xref.each_pin_pair(cp)),
                          ("subcircuits", xref.each_subcircuit_pair(cp))):
@@ -124,9 +126,13 @@ def main(path: str, top: str) -> dict:
                     reasons.append(f"{kind[:-1]} {obj_name(first)} / {obj_name(second)}: "
                                    f"{s}" + (f" ({msg})" if msg else ""))
                 if kind == "devices":
-                    devices.append(device_entry(pr))
+                    devices.append(device_entry(pr, obj_name(b)))
                 elif kind == "pins":
                     na, nb = plain_name(first), plain_name(second)
+                    # below the top, a cell's pin its parent leaves unconnected has no layout
+                    # pin (KLayout makes pins of what connects outside); that is no mismatch
+                    if not is_top and first is None and s == "Match":
+                        continue
                     if first is None or second is None or na is None or nb is None \
                             or na.lower() != nb.lower():
                         reasons.append(f"pin {obj_name(first)} (layout) paired with "

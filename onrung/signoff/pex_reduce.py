@@ -77,11 +77,14 @@ class Finger:
 
 
 def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
-            blackboxes=(), boxes: list | None = None):
+            blackboxes=(), boxes: list | None = None, series_r_cells: dict | None = None):
     """Flat fingers, capacitors and resistors of cell ``top`` on its port/net names;
     kit passive devices (PASSIVES) are appended to ``passives`` as (model, nets, params),
     calls of ``blackboxes`` (cells Magic saw as abstract views: spirals) to ``boxes`` as
-    (cell, nets), without descending into them."""
+    (cell, nets), without descending into them.  ``series_r_cells`` (cell -> {port: ohm}):
+    every instance of the cell gets a lumped resistor between the parent's net and its port
+    (the cell's own extracted wiring R, measured when the cell was signed off alone)."""
+    series_r_cells = series_r_cells or {}
     fingers: list[Finger] = []
     passives = [] if passives is None else passives
     boxes = [] if boxes is None else boxes
@@ -121,7 +124,13 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
                 elif model in subs:
                     child = subs[model]
                     cpath = f"{path}/{tok[0]}" if path else tok[0]
-                    walk(child, cpath, {p: net(n) for p, n in zip(child.ports, nodes)})
+                    cmap = {p: net(n) for p, n in zip(child.ports, nodes)}
+                    for port, r in (series_r_cells.get(model) or {}).items():
+                        if port in cmap and r > 0:
+                            inner = f"{cpath}/{port}_int"
+                            ress.append((cmap[port], inner, r))
+                            cmap[port] = inner
+                    walk(child, cpath, cmap)
                 else:
                     raise ValueError(f"extracted netlist calls unknown cell {model!r}")
             else:
@@ -164,9 +173,10 @@ def per_finger(fingers: list[Finger]) -> list[dict]:
              **{k: f.params.get(k, 0.0) for k in ("ad", "as", "pd", "ps")}} for f in fingers]
 
 
-def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
+def reduce(text: str, top: str, pins: tuple[str, ...], rfmode=True,
            series_r: dict[str, float] | None = None, pre_layout: int = 1,
-           fingers_apart: bool = False, blackboxes: dict | None = None) -> tuple[str, dict]:
+           fingers_apart: bool = False, blackboxes: dict | None = None,
+           series_r_cells: dict | None = None) -> tuple[str, dict]:
     """Return (simulation subckt text named ``top`` with ``pins`` in order, summary).
 
     ``pre_layout`` is written on every device (docs/extraction.md says why 1);
@@ -178,14 +188,18 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
 
     ``blackboxes`` (cell -> subcircuit text): cells extracted as black boxes (a spiral,
     whose metal Magic would merge into one node); each call is kept and the cell's model
-    subcircuit (same name and ports) is written inside the reduced cell."""
+    subcircuit (same name and ports) is written inside the reduced cell.
+
+    ``rfmode``: True / False for every MOS, or a function of the device (dict with its
+    ``path``) saying which get the kit's RF model (a whole block: the gain cells' devices,
+    not the bias cell's).  ``series_r_cells``: see :func:`flatten`."""
     blackboxes = dict(blackboxes or {})
     subs, _ = parse(text)
     if top not in subs:
         raise ValueError(f"extracted netlist holds no cell {top!r}")
     passives: list = []
     boxes: list = []
-    ports, fingers, caps, ress = flatten(subs, top, passives, blackboxes, boxes)
+    ports, fingers, caps, ress = flatten(subs, top, passives, blackboxes, boxes, series_r_cells)
     missing = [p for p in pins if p not in ports]
     if missing:
         raise ValueError(f"extracted {top} lacks pin(s) {', '.join(missing)} (ports: {' '.join(ports)})")
@@ -213,7 +227,8 @@ def reduce(text: str, top: str, pins: tuple[str, ...], rfmode: bool = True,
     for i, d in enumerate(devs):
         out.append(f"XD{i} {d['d']} {d['g']} {d['s']} {d['b']} {d['model']} w={d['w'] * 1e6:.4f}u "
                    f"l={d['l'] * 1e6:.4f}u ng={d['ng']} m=1 ad={d['ad']:.6g} as={d['as']:.6g} "
-                   f"pd={d['pd']:.6g} ps={d['ps']:.6g}" + (" rfmode=1" if rfmode else "")
+                   f"pd={d['pd']:.6g} ps={d['ps']:.6g}"
+                   + (" rfmode=1" if (rfmode(d) if callable(rfmode) else rfmode) else "")
                    + f" pre_layout={pre_layout}")
     for i, (model, nets, kv) in enumerate(passives):
         out.append(f"XP{i} {' '.join(nets)} {model} "

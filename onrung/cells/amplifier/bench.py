@@ -277,15 +277,21 @@ def probed_netlist(amp_netlist: str, p: amp.AmpParams) -> str:
     lines = amp_netlist.splitlines()
     try:
         i0 = next(i for i, l in enumerate(lines) if l.lower().startswith(f".subckt {p.cell} "))
-        i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+        ends = [i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends")]
+        named = [i for i in ends if lines[i].split()[1:2] == [p.cell]]
+        i1 = named[0] if named else ends[0]     # the block's own .ends (it may nest models)
     except StopIteration:
         raise BenchError(f"the netlist has no subcircuit {p.cell}") from None
+    if not any(l.split()[:1] == ["XC1"] for l in lines[i0 + 1:i1]):
+        return _probed_postlayout(lines, i0, i1, p)
     todo = {f"xc{k}": (f"d{k}", f"vprc{k}") for k in range(1, p.n + 1)} | {"xb": ("vdd", "vprb")}
     for i in range(i0 + 1, i1):
         tok = lines[i].split()
         key = tok[0].lower() if tok else ""
         if key in todo:
             net, probe = todo.pop(key)
+            if key.startswith("xc") and f"{net}_c" in tok[1:-1]:
+                net = f"{net}_c"          # the cell's own node, behind its tap (the floorplan's)
             if tok[1:-1].count(net) != 1:
                 raise BenchError(f"{tok[0]} has not exactly one {net} pin: {lines[i]}")
             tok[tok.index(net)] = f"{net}_{probe}"
@@ -293,6 +299,33 @@ def probed_netlist(amp_netlist: str, p: amp.AmpParams) -> str:
     if todo:
         raise BenchError(f"instances {sorted(todo)} not found in {p.cell}")
     return "\n".join(lines)
+
+
+def _probed_postlayout(lines: list, i0: int, i1: int, p: amp.AmpParams) -> str:
+    """The same probes in the whole block's extracted netlist (flat: no cell instances): each
+    cell's drain current where its drain tap's route black box meets the cell (nets
+    ``d<k>_c`` / ``d<k>``, named in the layout), the bias cell's supply at the block's vdd pin
+    (in the block nothing but the bias cell draws from vdd)."""
+    out = list(lines)
+    head = out[i0].split()
+    if "vdd" not in head:
+        raise BenchError(f"{p.cell} has no vdd pin")
+    for i in range(i0 + 1, i1):
+        tok = out[i].split()
+        if tok and not tok[0].startswith("*") and not tok[0].startswith("."):
+            out[i] = " ".join("vdd_vprb" if t == "vdd" else t for t in tok)
+    for k in range(1, p.n + 1):
+        cell, line_net, probe = f"d{k}_c", f"d{k}", f"vprc{k}"
+        hits = [i for i in range(i0 + 1, i1)
+                if out[i].split()[:1] and out[i].split()[0].upper().startswith("XB")
+                and cell in out[i].split()[1:-1] and line_net in out[i].split()[1:-1]]
+        if len(hits) != 1:
+            raise BenchError(f"postlayout netlist: {len(hits)} route boxes between {cell} and {line_net}")
+        tok = out[hits[0]].split()
+        tok[tok.index(cell)] = f"{cell}_{probe}"
+        out[hits[0]] = " ".join(tok) + f"\n{probe} {cell}_{probe} {cell} 0"
+    out[i0] = out[i0] + "\nvprb vdd vdd_vprb 0"
+    return "\n".join(out)
 
 
 def deck_op(p, amp_netlist, corner, cond, view="schematic") -> str:
@@ -564,9 +597,9 @@ def check_pdc_vs_parts(pdc_mW: float, vdd: float, i_cells_mA, i_bias_mA: float) 
 
 def line_delay(s) -> float:
     """ns: sum over both lines' sections of sqrt(L C) (L: the section's spiral model, C: the
-    node it feeds, from the sizing)."""
-    g = sum(math.sqrt(sp.L_model * c) for sp, c in zip(s.gate[:-1], s.c_gate_node))
-    d = sum(math.sqrt(sp.L_model * c) for sp, c in zip(s.drain[1:], s.c_drain_node))
+    node it feeds, from the sizing; L: the spiral and the section's runs)."""
+    g = sum(math.sqrt(sp.L_total * c) for sp, c in zip(s.gate[:-1], s.c_gate_node))
+    d = sum(math.sqrt(sp.L_total * c) for sp, c in zip(s.drain[1:], s.c_drain_node))
     return (g + d) * 1e9
 
 

@@ -91,13 +91,13 @@ def size() -> bool:
 # ------------------------------------------------------------------ benches
 def _views(cond) -> list[str]:
     """The views the amplifier is simulated in here at every corner: the block's views but
-    the whole block's own extraction (postlayout), which needs its layout (issue 8)."""
-    return [v for v in cond.views if v in A.VIEWS]
+    the whole block's own extraction (postlayout: ``amp-post``, after ``amp-layout``)."""
+    return [v for v in cond.views if v in A.VIEWS and v != "postlayout"]
 
 
 def _study_views(cond) -> list[str]:
     """Views run at tt only and printed (the amplifier from the cells' schematic netlists)."""
-    return [v for v in A.VIEWS if v not in cond.views]
+    return [v for v in A.VIEWS if v not in cond.views and v != "postlayout"]
 
 
 def sim(short: bool = True) -> bool:
@@ -140,6 +140,9 @@ def mc() -> bool:
     cond = bench.Conditions.from_spec()
     p = cond.params()
     view = cond.mc["view"]
+    if view == "postlayout":             # amp-post runs it, on the block's extraction
+        print("amplifier mc: the table's Monte Carlo is on the postlayout view (make amp-post)")
+        return True
     samples = bench.run_mc(p, view, extracted_parts(p) if view == "extracted" else None,
                            root=BUILD / "amplifier", cond=cond)
     corner = f"mc_{cond.mc['corner']}"

@@ -1,0 +1,339 @@
+"""Flow steps of the laid-out amplifier (issue 8: the first release).
+
+  amp-layout   the table's size laid out whole (one GDS under build/amplifier/layout/clean):
+               DRC (full deck, no density), LVS (every device's sizes, pins), the guard-ring
+               check, the whole-block extraction (spirals and runs kept as two-ports), the
+               views (CDL, LEF) copied to build/amplifier/views
+  amp-fill     fill (onrung.signoff.fill) on a copy, then the full deck WITH density
+  amp-post     the post-layout view at every corner (S, P1dB/PAE, DC power, enable) with the
+               independent checks, Touchstone per corner; then the table's Monte Carlo
+  fault-amp_*  the planted faults on the whole amplifier (FAULTS)
+
+Every step records its sign-off (``amplifier <step>``) and the figures for the checker.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import time
+from pathlib import Path
+
+from onrung import results
+from onrung.cells import amplifier as A
+from onrung.gates import gate
+
+REPO = Path(__file__).resolve().parents[3]
+BUILD = REPO / "build"
+BLOCK = "amplifier"
+ROOT = BUILD / "amplifier" / "layout"
+STEPS = ("layout", "drc", "lvs", "guard ring", "extraction", "extraction keeps spirals",
+         "check route coupling", "check section inductance", "fill", "fill keep-out",
+         "drc density", "density windows")
+N_LAYOUT = 8        # STEPS[:N_LAYOUT] are amp-layout's, the rest amp-fill's
+POST_STEPS = tuple(f"check {c} postlayout" for c in
+                   ("s21_vs_ac", "gain_vs_s21", "pdc_vs_parts", "settle_vs_est"))
+#: fault name -> (layout fault, how it is caught)
+FAULTS = {"amp_gain_half": ("gain_half", "s21"), "amp_term_short": ("term_short", "lvs"),
+          "amp_spacing": ("spacing", "drc"), "amp_no_ring": ("no_ring", "guard"),
+          "amp_open": ("open", "lvs"), "amp_spiral_turn": ("spiral_turn", "lvs")}
+
+
+def required(faults: bool = True) -> list[str]:
+    return ([f"{BLOCK} {s}" for s in STEPS] + [f"{BLOCK} {s}" for s in POST_STEPS]
+            + ([f"{BLOCK} fault {FAULTS[f][0]} caught" for f in FAULTS] if faults else []))
+
+
+def fault_record(name: str) -> tuple[str, str]:
+    return BLOCK, f"fault {FAULTS[name][0]} caught"
+
+
+def _params():
+    from onrung.cells.amplifier import bench
+    cond = bench.Conditions.from_spec()
+    return cond, cond.params()
+
+
+def pex_path(p: A.AmpParams | None = None) -> Path:
+    """Where amp-layout leaves the block's extracted netlist (the postlayout view)."""
+    p = p or _params()[1]
+    return ROOT / "clean" / "ext" / "pex" / f"{p.cell}_pex.spice"
+
+
+def _lvs(al, run_dir: Path):
+    from onrung.signoff.lvs import run_lvs
+    return run_lvs(al.gds, al.cdl, al.cell, run_dir)
+
+
+def _drc(gds: Path, cell: str, run_dir: Path, density: bool = False):
+    from onrung.signoff.drc import run_drc
+    return run_drc(gds, cell, run_dir, timeout=1800, extra_args=() if density else ("--no_density",))
+
+
+def _guard(gds: Path, cell: str):
+    from onrung.signoff.guard_ring import check_guard_ring
+    return check_guard_ring(gds, cell)
+
+
+def spirals_kept(summary: dict, tp) -> tuple[bool, str]:
+    """The extraction's black boxes against the floorplan: every spiral a two-port whose LA and
+    LB sit on two different nets, those the floorplan's section nets, and its third terminal
+    on sub (the test the issue asks for, on the real extraction)."""
+    fp = tp.floorplan
+    boxes = [b for b in summary.get("blackboxes", []) if b[0].startswith("spiral_")]
+    left: dict = {}                      # cell -> the placements not yet found in the extraction
+    for sec, elems in fp.sections.items():
+        for el in elems:
+            if el[0] == "spiral":
+                left.setdefault(el[1].params.cell_name, []).append(tuple(el[2]))
+    n_want = sum(len(v) for v in left.values())
+    if getattr(tp, "swaps_spec", None):                       # the gain cells' source inductor
+        src = {name for name, (kind, what) in tp.swaps_spec.items()
+               if kind == "spiral" and name not in left}
+    else:
+        src = {A.parts(A.AmpParams(n=fp.n))["gain_cell"].ls.cell_name}
+    bad = []
+    n_line = n_src = 0
+    for cell, *nets in boxes:
+        if len(nets) != 3 or nets[0] == nets[1] or nets[2] != "sub":
+            bad.append(f"{cell} on {nets}")
+        elif cell in left:
+            if tuple(nets[:2]) in left[cell]:
+                left[cell].remove(tuple(nets[:2]))       # each placement found once
+                n_line += 1
+            else:
+                bad.append(f"{cell} on {nets[:2]}: no placement left on those nets ({left[cell]})")
+        elif cell in src and all(n.endswith("/src") or n == "sub" for n in nets):
+            n_src += 1
+        else:
+            bad.append(f"{cell} on {nets}: neither a line spiral nor a gain cell's source inductor")
+    if n_line != n_want:
+        bad.append(f"{n_line} line spirals extracted, {n_want} placed")
+    if n_src != tp.floorplan.n:
+        bad.append(f"{n_src} source inductors extracted, {tp.floorplan.n} gain cells")
+    return (not bad, f"{n_line} line spirals and {n_src} source inductors, each LA and LB on "
+            f"distinct nets, as placed" if not bad else "; ".join(bad[:4]))
+
+
+def layout() -> bool:
+    """``make amp-layout``."""
+    from onrung.cells.amplifier import layout as L
+    for s in STEPS[:N_LAYOUT]:
+        results.placeholder(BLOCK, s)
+    cond, p = _params()
+    run = ROOT / "clean"
+    al = L.build(p, run / "gds")
+    fp = al.plan.floorplan
+    o = fp.outline_box()
+    ok = results.signoff(BLOCK, "layout", True,
+                         f"{p.cell}: {o.w:.1f} x {o.h:.1f} um (outline at the shapes' extent, no "
+                         f"seal ring); pitch {fp.pitch} um; {len(fp.spirals)} line spirals, "
+                         f"{len(fp.runs)} routed runs; " + "; ".join(fp.notes), al.seconds,
+                         gds=str(al.gds))
+    d = _drc(al.gds, al.cell, run / "drc")
+    ok &= results.signoff(BLOCK, "drc", d.clean, f"full deck without density: {d.count} violations"
+                          + ("" if d.clean else f" {d.per_rule}"), d.seconds)
+    v = _lvs(al, run / "lvs")
+    ok &= results.signoff(BLOCK, "lvs", v.match, f"match {v.counts}" if v.match else
+                          "MISMATCH: " + "; ".join(v.reasons[:4]), v.seconds)
+    t0 = time.monotonic()
+    g = _guard(al.gds, al.cell)
+    ok &= results.signoff(BLOCK, "guard ring", g.ok, g.summary() if hasattr(g, "summary") else
+                          str(g), time.monotonic() - t0)
+    t0 = time.monotonic()
+    px = L.extract(al, run / "ext")
+    s = px.summary
+    ok &= results.signoff(BLOCK, "extraction", s["devices"] > 0,
+                          f"{s['devices']} devices ({s['fingers']} fingers merged), {s['caps']} "
+                          f"capacitors, {len(s['blackboxes'])} two-port black boxes (spirals and "
+                          f"runs), pin C fF {s['c_total_fF']}", time.monotonic() - t0,
+                          netlist=str(px.netlist))
+    kept, detail = spirals_kept(s, al.plan)
+    ok &= results.signoff(BLOCK, "extraction keeps spirals", kept, detail, 0.0)
+    ok &= route_coupling(fp)
+    ok &= section_inductance(al.plan.sizing, fp)
+    views = BUILD / "amplifier" / "views"
+    views.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(al.cdl, views / f"{p.cell}.cdl")
+    shutil.copyfile(px.netlist, views / f"{p.cell}_postlayout.spice")
+    return ok
+
+
+def route_coupling(fp) -> bool:
+    """The mutual inductance a section's runs see from the rest of their own section (the
+    models leave it out): each section's sum within ``amp.section_M`` of its inductance."""
+    from onrung.cells.amplifier.floorplan import run_L, section_mutuals
+    t0 = time.monotonic()
+    m = section_mutuals(fp)
+    g = gate("amp.section_M")
+    worst = []
+    for name, elems in fp.sections.items():
+        L = 0.0
+        for el in elems:
+            if el[0] == "run":
+                L += run_L(el[1].length, el[1].width)
+            else:
+                from onrung.cells.spiral.model import model
+                L += model(el[1].params).L_dc
+        M = sum(m.get(el[1].name, 0.0) for el in elems if el[0] == "run")
+        worst.append((M / L, name))
+    rel, where = max(worst, key=lambda t: abs(t[0]))
+    return results.signoff(BLOCK, "check route coupling", all(g.passes(x) for x, _ in worst),
+                           f"sum of a section's run mutuals / its inductance, worst {rel:+.2%} "
+                           f"({where}; filament method) (gate {g.limit_text()})",
+                           time.monotonic() - t0)
+
+
+def section_inductance(s, fp) -> bool:
+    """Each line section as laid out (its spiral's model L plus its drawn runs' route L)
+    against the layout-aware sizing's target for it (Eq. (5))."""
+    from onrung.cells.amplifier.floorplan import run_L
+    from onrung.cells.spiral.model import model
+    t0 = time.monotonic()
+    g = gate("amp.layout_vs_sizing_L")
+    worst = []
+    for sp in s.gate + s.drain:
+        L = 0.0
+        for el in fp.sections[sp.name]:
+            L += run_L(el[1].length, el[1].width) if el[0] == "run" else model(el[1].params).L_dc
+        worst.append((L / sp.L_section - 1, sp.name))
+    rel, where = max(worst, key=lambda t: abs(t[0]))
+    return results.signoff(BLOCK, "check section inductance", all(g.passes(x) for x, _ in worst),
+                           f"drawn (spiral model + route models) / Eq. (5) target - 1, worst "
+                           f"{rel:+.2%} ({where}) (gate {g.limit_text()})", time.monotonic() - t0)
+
+
+def fill() -> bool:
+    """``make amp-fill``: fill on a copy of the signed-off GDS, then the deck with density."""
+    from onrung.signoff import fill as F
+    for s in STEPS[N_LAYOUT:]:
+        results.placeholder(BLOCK, s)
+    cond, p = _params()
+    run = ROOT / "clean"
+    gds = run / "gds" / f"{p.cell}.gds"
+    if not gds.is_file():
+        return results.signoff(BLOCK, "fill", False, f"{gds} missing: run make amp-layout", 0.0)
+    t0 = time.monotonic()
+    r = F.fill_and_signoff(gds, p.cell, run / "filled")
+    dt = time.monotonic() - t0
+    ok = results.signoff(BLOCK, "fill", True, r.fill.summary(), r.fill.seconds,
+                         gds=str(r.fill.gds_out))
+    ok &= results.signoff(BLOCK, "fill keep-out", r.keepout.clean,
+                          f"fill shapes in IND or no-fill areas {sum(r.keepout.fill.values())}, other "
+                          f"cells' metal in them {sum(r.keepout.foreign.values())}", dt)
+    ok &= results.signoff(BLOCK, "drc density", r.drc.clean, "full deck with density, filled: "
+                          + r.drc.summary(), r.drc.seconds)
+    g = F.GATES["fill.density_findings"]
+    lay = r.measured.get("layers", {})
+    ok &= results.signoff(BLOCK, "density windows", g.passes(len(r.findings)),
+                          ("our measurement, windows the deck skips included: "
+                           + ", ".join(f"{k} {v['global']:.1%}" for k, v in lay.items())
+                           + (f"; findings {r.findings}" if r.findings else "; no finding")), dt)
+    return ok
+
+
+def post(short: bool = True) -> bool:
+    """``make amp-post``: the post-layout view at every corner and the Monte Carlo."""
+    from onrung.cells.amplifier import bench
+    from onrung.cells.amplifier.steps import CHECKS
+    for c in CHECKS:
+        results.placeholder(BLOCK, f"check {c} postlayout")
+    cond, p = _params()
+    path = pex_path(p)
+    if not path.is_file():
+        raise A.AmpError(f"{path} missing: run `make amp-layout` first (the block's extraction)")
+    net = {"postlayout": path.read_text()}
+    t0 = time.monotonic()
+    figs = bench.run_corners(p, "postlayout", net, root=BUILD / "amplifier", cond=cond, short=short)
+    dt = time.monotonic() - t0
+    s2p = BUILD / "amplifier" / "s2p"
+    s2p.mkdir(parents=True, exist_ok=True)
+    for c, f in figs.items():
+        results.write(BLOCK, "postlayout", c, f, seconds=round(dt, 1), conditions=cond.record(c))
+        if f.get("s2p"):
+            shutil.copyfile(f["s2p"], s2p / f"{p.cell}_postlayout_{c}.s2p")
+    print(f"amplifier {p.cell}, postlayout view ({dt:.0f} s)")
+    print(bench.report(figs, cond))
+    ok = True
+    for name, (g, v, detail) in bench.worst_checks(figs).items():
+        ok &= results.signoff(BLOCK, f"check {name} postlayout", gate(g).passes(v), detail, dt)
+    if cond.mc.get("view") == "postlayout":
+        t0 = time.monotonic()
+        samples = bench.run_mc(p, "postlayout", net, root=BUILD / "amplifier", cond=cond)
+        corner = f"mc_{cond.mc['corner']}"
+        results.write(BLOCK, "postlayout", corner, samples, seconds=round(time.monotonic() - t0, 2),
+                      conditions=cond.record(corner), mc=cond.mc)
+        import statistics as st
+        for k in ("s21_avg", "pdc"):
+            v = [x[k] for x in samples]
+            print(f"amplifier mc postlayout {k:8s} mean {st.mean(v):.3f} sd {st.stdev(v):.3f} "
+                  f"min {min(v):.3f} max {max(v):.3f}")
+    return ok
+
+
+def fault(name: str) -> bool:
+    """One planted fault on the whole amplifier, caught by the check it is meant for."""
+    from onrung.cells.amplifier import layout as L
+    lf, how = FAULTS[name]
+    t0 = time.monotonic()
+    cond, p = _params()
+    run = BUILD / "faults" / name
+    if how == "s21":
+        return _fault_gain_half(p, cond, run, lf, t0)
+    al = L.build(p, run / "gds", faults={lf})
+    if how == "lvs":
+        v = _lvs(al, run / "lvs")
+        caught = not v.match
+        detail = "LVS " + ("match (NOT caught)" if v.match else "mismatch: " + "; ".join(v.reasons[:2]))
+    elif how == "drc":
+        d = _drc(al.gds, al.cell, run / "drc")
+        caught = not d.clean
+        detail = f"DRC {d.count} violations {d.per_rule}" if caught else "DRC clean (NOT caught)"
+    elif how == "guard":
+        g = _guard(al.gds, al.cell)
+        caught = not g.ok
+        detail = "guard-ring check " + ("fails: " + "; ".join(getattr(g, "reasons", [])[:2])
+                                        if caught else "passes (NOT caught)")
+    else:
+        raise ValueError(how)
+    return results.signoff(BLOCK, f"fault {lf} caught", caught, detail, time.monotonic() - t0)
+
+
+def halve_gain_widths(netlist: str) -> tuple[str, int]:
+    """The block's extracted netlist with every gain-cell device's width halved (the devices
+    ``gain_rfmode`` gives the RF model: rfmode=1), fingers kept; and how many were changed."""
+    import re
+    out, n = [], 0
+    for line in netlist.splitlines():
+        if line.startswith("XD") and " rfmode=1" in line:
+            m = re.search(r" w=([0-9.]+)u", line)
+            line = line.replace(m.group(0), f" w={float(m.group(1)) / 2:.4f}u")
+            n += 1
+        out.append(line)
+    return "\n".join(out) + "\n", n
+
+
+def _fault_gain_half(p, cond, run: Path, lf: str, t0: float) -> bool:
+    """The gain cells' width halved in the signed-off block's own extraction, the S-parameter
+    bench at tt: the S21 row must fail."""
+    from onrung import spec as spec_mod
+    from onrung.cells.amplifier import bench
+    path = pex_path(p)
+    if not path.is_file():
+        return results.signoff(BLOCK, f"fault {lf} caught", False,
+                               f"{path} missing: run make amp-layout", time.monotonic() - t0)
+    text, n = halve_gain_widths(path.read_text())
+    want = 2 * A.parts(p)["gain_cell"].n_inst * p.n      # CS and CG instances of every cell
+    if n != want:
+        return results.signoff(BLOCK, f"fault {lf} caught", False, f"{n} gain-cell devices found, "
+                               f"{want} expected", time.monotonic() - t0)
+    figs = bench.run_corners(p, "postlayout", {"postlayout": text}, root=run / "sim",
+                             cond=cond, benches=("sp",))        # the row's corners, as amp-post
+    row = spec_mod.load().row("amplifier.s21_avg")
+    vals = {c: f.get("s21_avg") for c, f in figs.items()}
+    worst = row.worst(list(vals.values()))
+    where = next(c for c, v in vals.items() if v == worst)
+    caught = not row.passes(worst)
+    detail = (f"{n} gain-cell devices at half width: S21 avg worst {worst:.2f} dB ({where}; "
+              + ", ".join(f"{c} {v:.2f}" for c, v in vals.items()) + f") against the row's "
+              f"{row.limit_text()}: " + ("fails (caught)" if caught else "passes (NOT caught)"))
+    return results.signoff(BLOCK, f"fault {lf} caught", caught, detail, time.monotonic() - t0)

@@ -17,13 +17,19 @@ at the table's corners) with its own rows in the table:
 - the on-chip input DC block (a MIM array: the gate line's DC is the bias cell's, so the
   input must be blocked on chip for the amplifier to enable in nanoseconds).
 
-And, in simulation (the first milestone, docs/milestone1.md): the N-cell amplifier for
-N = 2 to 6, its lines sized by hand analysis from the extracted cells (Eq. (5), a tapered
-drain line, a spiral of ours per section: docs/line_sizing.md), built by the tiler from the
-cells' extracted views, and measured at every corner, over a Monte Carlo and against
-independent computations (docs/amplifier_benches.md). The amplifier rows stay on the
-`not yet met` list until the whole block is laid out, signed off and re-simulated from its
-own extraction (the table's `postlayout` view): the checker says so row by row.
+And the N-cell amplifier for N = 2 to 6 (the first release: N = 3, docs/release-v0.1.md):
+
+- its lines sized by hand analysis from the extracted cells (Eq. (5), a tapered drain line,
+  a spiral of ours per section: docs/line_sizing.md), layout-aware: the runs of line between
+  the taps and the spirals are inductors too, the spirals supply what they leave
+  (docs/amplifier_layout.md);
+- laid out whole by the tiler (one GDS: cells, spirals, runs, pads, ground, bias routing),
+  filled, and signed off: kit DRC with density, kit LVS with every device's sizes, the
+  guard-ring check; extracted whole with every spiral and every run's inductance kept as a
+  two-port model;
+- measured on that extraction (the table's `postlayout` view) at every corner, over a
+  Monte Carlo and against independent computations (docs/amplifier_benches.md); also
+  from the cells' extracted views (the first milestone, docs/milestone1.md).
 
 ## Set-up on a fresh machine: two commands
 
@@ -56,6 +62,9 @@ bin/onrung pad gds|cdl|spice --kind gsg|dc [--size --inset --pitch --feed-w --fe
 bin/onrung gain-cell gds|cdl|spice [--w-cs --w-cg --n-inst --ng --l] -o FILE
 bin/onrung amp --cells N spice|cdl|s2p|sizing [--view schematic|extracted] \
                [--corner tt|ss|ff --temp T] -o FILE                          # N = 2..6
+bin/onrung amp --cells N gds [--unfilled] -o FILE   # the laid-out block, filled (ready for the
+                                                    # full deck with density)
+bin/onrung amp --cells N lef -o FILE                # its LEF (outline = its prBoundary)
 bin/onrung flow <step>            # a flow step, as the Makefile runs it
 ```
 
@@ -87,15 +96,17 @@ shared machinery apart.
 | the checker | `onrung/checker.py` (`make check`) |
 | kit paths, `nokit`, HOME | `onrung/kit.py` |
 | CLI | `bin/onrung`, `onrung/cli.py` |
-| docs | `docs/`: gain-cell derivation, extraction (the `pre_layout` choice, spirals kept as two-ports), spiral layout, spiral model, T-section trend, terminations, bias-cell derivation, pads, line sizing, amplifier benches, the first milestone (`milestone1.md`) |
+| docs | `docs/`: gain-cell derivation, extraction (the `pre_layout` choice, spirals kept as two-ports), spiral layout, spiral model, T-section trend, terminations, bias-cell derivation, pads, line sizing, amplifier benches, the first milestone (`milestone1.md`), routes (`route.md`), the amplifier's layout (`amplifier_layout.md`), fill and density (`fill.md`), views (`views.md`: LEF), the release note (`release-v0.1.md`) |
 
 Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection
-termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes faults
-check`, and `make sweep` (the amplifier's full forms: 1 dB power steps, longer transients;
+termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes
+amp-layout amp-fill amp-post faults check`, and `make sweep` (the amplifier's full forms: 1 dB power steps, longer transients;
 not in CI).
 Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
 `build/term_gate/…`, `build/term_drain/…`, `build/bias/…`, `build/pad/…`, `build/dcblock/…`,
 `build/amplifier/<view>/<corner>/<bench>/…` (Touchstone per corner in `build/amplifier/s2p/`),
+`build/amplifier/layout/clean/{gds,drc,lvs,ext,filled,drc_density}/…` (the laid-out block;
+its CDL and post-layout netlist copied to `build/amplifier/views/`),
 `build/faults/<fault>/…`, `build/studies/…`; results: `build/results/`. Nothing in
 `build/` is committed.
 
@@ -136,6 +147,12 @@ Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
 | `bias_no_ring` | the bias cell's guard ring left out | guard-ring check |
 | `bias_half_enable` | Mpout drawn with half its units | LVS |
 | `dcblock_short` | Metal5 and TopMetal1 joined across the DC block's array | LVS |
+| `amp_gain_half` | the whole block's extraction with every gain-cell device at half width | `amplifier.s21_avg` (worst corner) |
+| `amp_term_short` | the drain termination's resistor shorted, in the whole block | LVS |
+| `amp_spacing` | a Metal1 piece 0.10 µm from the gate-side ground bus | DRC (M1.b) |
+| `amp_no_ring` | a gain cell's guard ring left out, in the whole block | guard-ring check |
+| `amp_open` | a 2.5 µm cut across the gate line (a quarter into the run after spiral 1-2) | LVS |
+| `amp_spiral_turn` | the drain spiral 1-2 drawn with one turn less than its CDL | LVS |
 
 pytest plants more: spiral CDL with d +10 % or a wrong nr (LVS), a TopMetal2 square
 just under TM2.b at a crossing (DRC), ring faults, a wrong CDL width, the model

@@ -104,3 +104,16 @@ enable time; a lab bias tee for this amplifier needs L/50 Ω ≪ 100 ns (stated 
 |---|---|---|---|
 (`bin/onrung amp --cells 3 sizing -o FILE` prints it; the flow's `amp-size` prints every
 size, and the checker repeats each size's impedances and inductances.)
+
+## Layout-aware sizing (issue 8)
+
+Since the first release the design's sizing is layout-aware (`amplifier.sizing` =
+`floorplan.size_layout`; the wiring-free sizing above is `amplifier.sizing_schematic`, its
+starting point): each section's runs of line between the taps and the spiral carry
+inductance in series with the spiral (`Targets.l_wire_*`, the route model's partial self L),
+capacitance at the nodes (`c_wire_*`, Magic's own coefficients) and at the ports; each tap
+is an inductance ahead of its cell (`l_tap_*`: the line sees C / (1 − ω² L_tap C)); the gate
+line's last section and the drain line's last one are runs without a spiral (`bar_only`).
+The spiral of a section supplies the section's inductance less its runs' (never less than
+`L_SPIRAL_MIN` = 45 pH; else the floorplan must shorten the runs).  The loop and its
+numbers: docs/amplifier_layout.md.

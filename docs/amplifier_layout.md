@@ -1,0 +1,132 @@
+# The amplifier laid out whole (issue 8, first release)
+
+`make amp-layout` draws the table's size (N = 3) as one GDS; `make amp-fill` fills a copy and
+runs the full deck with density; `make amp-post` simulates the block's own extraction at the
+five corners and the Monte Carlo.  `bin/onrung amp --cells N gds|lef|cdl -o FILE` writes the
+finished block and its views for any N = 2..6.  Code: `onrung/cells/amplifier/floorplan.py`
+(where everything goes, and the layout-aware sizing), `layout.py` (the Magic drawing, the
+swaps, the extraction), `layout_steps.py` (the flow steps and the faults).
+
+## Floorplan
+
+```
+            DC pads? no: dc pads on the south edge, under the bias cell
+   term_drain   drain spirals (ports south) hang above the drain line             G
+  ──┴── Ld rev ──┬── Ld 1-2 ──┬── Ld 2-3 ──┬───────── drain out (a run) ───────── S  output
+                 │tap         │tap         │tap                                  G   (east)
+   G           cell 1       cell 2       cell 3
+   S ─ DC block ─┴── Lg 1-2 ──┴── Lg 2-3 ──┴──┐ gate end (a run: east, then south)
+   G  input (west)  gate spirals (ports north) hang below the gate line
+                                              └─ term_gate   bias (turned 90°)
+                                                                en vdd gnd  (dc pads, south)
+```
+
+* **Gain cells** in a row at the pitch P (N = 3: 190 µm).  Each cell's core is at its west
+  end; the gate tap (TopMetal2, 6 µm) leaves the core's in-bus (a Metal2..TopMetal2 stack)
+  down to the gate line, the drain tap leaves its out band (Metal5..TopMetal2) up to the drain
+  line, at the same x.
+* **Lines** on TopMetal2, 6 µm wide (the drain-out run: the narrowest of 6..20 µm that carries
+  N × 12 mA at 6 mA/µm and reaches its inductance within the room).  The lines are 144 µm
+  apart: a GSG pad's outer G pad (100 µm pitch, 60 µm pads) must clear the other line by
+  6 µm (TM2.bR: 5 µm between wide TopMetal2 with a parallel run over 50 µm).
+* **Spirals** between taps, centred between them, hanging off the line with their ports on it:
+  the spiral's cell edge (its IND marker is 1.8 µm inside) is the line's edge, so no line metal
+  lies inside an IND marker (the kit's LVS takes every TopMetal2 inside IND for the inductor's:
+  a line overlapping IND by 4.2 µm came out as w = 4.2 µm and a wrong d).  Spiral cells never
+  overlap; the pitch is set by the larger of the gain cell (120.2 µm + 8) and the sum of two
+  neighbouring spirals' half-sizes.
+* **Ends**: the input GSG pad (west, at the gate line) feeds the on-chip DC block, turned 90°
+  so its pins sit on the line; the drain-line termination (turned 180°) above the drain line
+  at the west end; the gate-line termination below the gate line at the east end, reached by
+  the gate-end run going east then south; the output GSG pad (east, at the drain line); the
+  bias cell, turned 90°, beside the gate termination; the dc pads (gnd, en, vdd, 100 µm pitch)
+  on the south edge under it.
+* **GSG pitch** 100 µm (pads 60 µm, opening 2.1 µm inside); **outline**: a prBoundary (189/0)
+  at the extent of every shape (N = 3: 1026.1 × 948.0 µm), no seal ring; the LEF takes it.
+* **Ground** ("sub"): Metal1 buses under each line (over the spirals' tie rings, clear of their
+  IND and no-fill areas by 0.4 µm), Metal1 + Metal2 buses along the gain cells' top and bottom
+  edges (over their tie rings), straps between them west of cell 1, between cells and east of
+  cell N, the leaves' rings strapped in, the G pads strapped down (TopMetal2 → Metal1 stacks).
+  Vias never enter a leaf cell's box (`_m12`).
+* **vcas**: a Metal4 trunk above the cells' top bus, a Metal3 drop to each cell's vcas bus,
+  a riser from the bias cell's TopMetal1 pin.  **vg**: Metal3 from the bias cell to the gate
+  termination's ac bar.  **vdd, en**: Metal3 to their pads, stacked up into the TopMetal2 feeds.
+
+## What Magic sees, what the GDS gets
+
+One Magic session draws every leaf (each by its own generator) and the top, which places them
+(`magic.script_hier`; `getcell <leaf> <orient> child 0 0 parent X Y` puts the leaf's origin
+at X, Y).  Three kinds of stub cell stand for what another generator draws; `gds_post.py`
+swaps the drawn cell in:
+
+| stub | Magic sees | the GDS gets | extraction |
+|---|---|---|---|
+| spiral (line and source inductors) | its lead ends (TopMetal2 ports LA, LB) and its tie ring (Metal1, port sub) | the spiral of our generator | abstract: a black box, the spiral's model nested (ports LA LB sub) |
+| route (a cut of 2 µm in the middle of every run) | 1 µm of TopMetal2 either side of the cut (ports A, B) | the TopMetal2 bridging the cut | abstract: the route model (L, R ladder) nested; the run's two halves are real metal, their C and coupling extracted |
+| pad | its passivation openings (a type Magic does not extract) | the drawn pad (TopMetal2, Passiv, dfpad, no-fill), turned for its edge | the pads' TopMetal2 is painted in the top cell, so Magic extracts it with its net (a device-less subcell's parasitics did not survive Magic's hierarchical netlist: a negative C on rfin) |
+
+Internal net names (g1, d1_c, vcas, vgb, …) are Magic texts, dropped from the GDS (the kit's
+LVS makes every top-cell label a pin); the pins rfin, rfout, vdd, en, sub are labels on the
+pads.
+
+## Layout-aware sizing
+
+A run of line between a tap and a spiral is an inductor too (partial self L of a TopMetal2
+bar, `onrung.cells.route`, docs/route.md) and has capacitance.  `floorplan.size_layout`
+iterates: floorplan → each section's run inductance (`l_wire_*`), each node's run
+capacitance (`c_wire_*`, half of each run at each end, with Magic's own area and perimeter
+coefficients), each tap's inductance (the cell's C is seen as C / (1 − ω²L_tap C)) →
+`line_sizing.size` re-sizes each spiral for what its runs leave → floorplan again, until no
+spiral moves more than 2.5 pH (its 1 pH grid moves the runs, which can move it back) and the
+pitch stays (the pitch never shrinks between iterations).  The gate end and the drain out are
+runs only: their length is set so the run alone is the section's inductance.
+
+N = 3 (layout-aware):
+
+| section | target (pH) | runs (pH) | spiral (pH) | spiral |
+|---|---|---|---|---|
+| gate in | 620.7 | 122.1 | 499 | w6 d62.54 n2 |
+| gate 1-2, 2-3 | 680.0 | 128.3 | 552 | w6 d68.41 n2 |
+| gate end | 340.0 | 340.0 | – | run 60.3 µm east + 317.5 µm south |
+| drain rev | 641.8 | 214.8 | 427 | w6 d157.50 n1 |
+| drain 1-2 | 909.4 | 128.3 | 781 | w6 d92.53 n2 |
+| drain 2-3 | 406.1 | 128.3 | 278 | w6 d108.91 n1 |
+| drain out | 188.7 | 188.7 | – | run 215.6 × 6 µm |
+
+The node capacitances rise (gate 233 → 255 fF: the taps' 40 pH and the runs' C), so the
+sections' inductances rise with them for the same Z0.
+
+Checks on the drawn block (amp-layout): each section's drawn inductance (spiral model + route
+models) against its target (gate `amp.layout_vs_sizing_L`, ±1 %); the partial mutual
+inductance between a section's runs and the rest of the section, by the filament method,
+which the models leave out (gate `amp.section_M`, ±2 %; worst +1.9 %, drain 2-3);
+neighbouring spirals' coupling |k| ≤ 0.02 where their cells touch (docs/route.md: −0.008 to
+−0.012 for these spirals; tests).
+
+## Sign-off (N = 3)
+
+* DRC, full deck without density: 0 violations (44–58 s).  LVS (kit deck, hierarchical: each
+  cell compared once, every device's sizes, our own finger and passive checks per circuit):
+  match, 11 circuits, 27 devices, 37 pins (7–8 s).  No black box of our own: the spirals are
+  the kit's inductor device, the runs are metal.
+* Guard-ring check: every gate (199) inside a closed, contacted, Metal1-covered p+ ring tied to
+  sub (4 rings: the bias cell's, the three gain cells').
+* Fill (onrung.signoff.fill, docs/fill.md) on a copy; the full deck with density: 0
+  violations; our own density measurement (the deck skips its 800 µm windows on a block this
+  size): no finding; no fill inside IND or no-fill areas.
+* Extraction: 54 devices (199 fingers merged), ~1060 capacitors, 30 two-port black boxes
+  (6 line spirals, 3 source inductors, 21 runs); every spiral's LA and LB on two distinct
+  nets, the floorplan's (`amplifier extraction keeps spirals`).  The gain cells' devices get
+  the kit's RF model (rfmode=1), the bias cell's not; each gain cell's pin wiring R from its
+  own extresist (in 1.22, out 0.70, vcas 1.22 Ω) is lumped at each instance.
+
+## Not extracted, and why it is small
+
+* Fill: the extraction is of the unfilled block.  Fill is floating metal away from the
+  spirals and pads (their no-fill areas); its effect on the lines' C is not simulated.
+* Mutual inductance between different sections (|k| ≤ 0.012 between neighbouring spirals),
+  between runs and other sections' spirals, and of the ground network: not in the netlist.
+* The ground is one node: the G pads, rings and buses are strapped wide, their L and R are not
+  extracted.
+* The source net's wiring R inside each gain cell (0.48 Ω, in series with its 49 pH spiral)
+  is not lumped in the block's view (it is in the cell's own extracted view).

@@ -1,0 +1,239 @@
+# Fill and the density sign-off of a finished block
+
+`onrung/signoff/fill.py` (+ its KLayout-Python helper `fill_klayout.py`, run in `$PYTHON_EXE`),
+tests in `tests/test_fill.py`, run folders under `build/fill/`.
+
+Leaf cells are signed off with the kit deck `--no_density` (`onrung/signoff/drc.py`). Density
+rules are chip rules: they belong to the finished block, after fill. This page says how the
+block is filled, how the kit deck is run with density, what the density deck measures, and
+what a block with large no-fill spirals can and cannot reach.
+
+## API
+
+```python
+from onrung.signoff import fill as F
+
+fr = F.fill(gds_in, gds_out, topcell, run_dir, engine="onrung")   # or engine="kit"
+fr.added        # {layer: {"shapes": n, "um2": area added inside the outline}}
+fr.seconds      # the fill itself; fr.detail: pattern, pitch, fill region per layer
+
+d = F.run_drc_full(gds, topcell, run_dir)   # kit deck WITH density -> FullDrcResult
+d.clean, d.per_rule, d.parts["nodensity"], d.parts["density"], d.densities  # deck's global table
+
+m = F.measure_density(gds, topcell)         # global + 800 um windows, as the deck means them
+F.density_findings(m)                       # {rule: (value, limit)} for every broken rule
+k = F.fill_keepout_violations(gds, topcell) # filler / foreign metal inside IND or nofill
+s = F.fill_and_signoff(gds_in, topcell, run_dir)   # all of it; s.clean
+```
+
+`fill` refuses a block without a prBoundary (189/0) outline (`require_outline=False` to
+override): the density deck takes the prBoundary as the chip area, and fill stays inside it.
+
+## The kit's filler
+
+`$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py` runs the three DRC-DSL macros
+`tech/macros/sg13g2_filler_{ActGatP,Metal,TopMetal}.lym` and writes the active layout:
+
+```sh
+PDK=ihp-sg13g2 PDK_ROOT=/opt/pdk KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+  klayout -n sg13g2 -zz -r $KLAYOUT_PATH/tech/scripts/filler.py -rd output_file=out.gds in.gds
+```
+
+It runs in batch here (the klayout binary, not `$PYTHON_EXE`; `PDK` must be `ihp-sg13g2`, the
+machine's default is sky130A; `kit.tool_env()` sets it). Facts read from the macros and measured:
+
+* **Area: `EdgeSeal.holes` only** (39/0, the inside of a seal ring) — not the cell bbox, not the
+  prBoundary. On a seal-ring-free block it adds nothing. `fill(engine="kit")` therefore draws a
+  temporary EdgeSeal frame whose hole is the outline shrunk by `margin` (1.5 um), runs the
+  filler, and removes the frame (left in, it fires `Seal.n`).
+* **Keep-outs:** the nofill datatypes x/23 of every layer, TRANS, NoMetFiller (160/0), slits
+  (x/24), existing filler, drawn shapes grown by the rule's space (Activ 0.42, GatPoly/Cont
+  1.1, NWell band 1.0, PWell:block band 1.5, Metal 0.42, TopMetal 3.0). It does not look at IND
+  itself (it relies on the nofill markers; our spirals and pads draw them) and, for Activ,
+  only at a 1.5 um band around PWell:block (it would fill inside one that has no Activ nofill).
+* **Patterns (fixed):** Activ 3.4 um squares at 5 um (46 %) with GatPoly 5 x 1.4 um at
+  10 x 2.5 um (28 %); Metal1/2 3.5 um at 5 um (49 %) then 1 um at 2.5 um in the leftovers;
+  Metal3..5 4 um at 6 um (44 %); TopMetal1/2 5 x 10 um at 8.05 x 13.05 um (48 %). There is no
+  density target.
+* **Time:** ~3 s on the 0.45 mm^2 stand-in (≈ 65 k filler shapes, single instances).
+
+On the stand-in it leaves Activ 22.6 %, GatPoly 13.4 %, Metal1..5 21.6–25.3 %, TopMetal1
+20.6 %: the deck fails AFil.g, GFil.g, M1..M5.j and TM1.c (table below). Hence:
+
+## The project's generator (default)
+
+Why: the kit's fixed patterns cannot reach the global minima on a block whose spirals and
+pads keep ~45 % of the area free of fill; the generator below can, where the kit rules allow it.
+
+Per layer group (Activ+GatPoly as one unit; each metal) the fill region is the outline shrunk
+by an edge margin minus the keep-out; a grid of squares is placed with KLayout's
+`Cell.fill_region` at a fixed origin (the outline's lower-left corner, 5 nm grid), a second
+pass of small squares fills what the first leaves. Keep-outs (`KEEPOUT`, um; kit rule in
+brackets): Activ 1.1 (AFil.c1 0.42 / GFil.d 1.1), GatPoly, Cont, pSD, nSD:block, SalBlock 1.1
+(AFil.c, GFil.d), NWell and nBuLay kept out whole + 1.1 (AFil.d, GFil.e), TRANS 1.1, PWell:block
+kept out whole + 1.5 (AFil.i; inside it AFil.j would need nSD:block), Metal(n) 1.0 (MFil.c 0.42:
+kept wider off routes), TRANS 1.0 (MFil.d), TopMetal(n) and Passiv 3.1 (TMxFil.c 3.0), TRANS 4.9;
+always IND, the layer's x/23 nofill, NoMetFiller, slits, existing filler.
+
+Units (`PATTERN`): Metal 5 x 5 um (MFil.a2 max 5), TopMetal 10 x 10 um (TMxFil.a1 max 10, a 5 um
+small pass: TMxFil.a min 5); Activ 4.8 x 4.8 um with a GatPoly stripe across it (as the kit's
+ActGatP: GatPoly over Activ filler with ≥ 0.18 um end cap, GFil.j). The stripe runs the full
+unit width so neighbouring stripes join into one line across a row of squares; that lets the
+Activ squares sit at the 0.42 um space (a stripe per square would need GatPoly's 0.8 um between
+stripes). Pitches: the kit's minimum spaces (0.42 Activ/Metal, 3.0 TopMetal).
+
+Density: the pitch is chosen for a **target global density** (`TARGETS`: Activ 42 %, GatPoly
+20 % via the stripe width, Metal 45 %, TopMetal 40 %) over the fill region, never denser than
+the **cap** (`CAPS`: the geometric maximum at the kit's minimum space: Activ 85 %, Metal 86 %,
+TopMetal 60 %). After the fill the deck's global and window densities are measured; a layer
+within 2 points of a maximum is filled again with a lower cap (up to 4 rounds). On every block
+measured here the caps bind: the targets are above what the free area allows.
+
+Known trade-off: the fill is locally 85 % dense next to 0 % under the spirals. The kit has no
+rule below the 800 um window; a foundry CMP review might ask for a gentler gradient.
+
+## The kit deck with density
+
+`run_drc.py` with **no option** runs, one after the other, the main deck, `density.drc` and
+`sg13g2_maximal.drc`, and merges the three .lyrdb into `*_full.lyrdb` (KITNOTES said "only the
+density rules": wrong for this kit). `--no_density` drops density.drc; `--density_only` runs only
+it. `run_drc_full` runs `drc.run_drc` twice in parallel — `--no_density` (main + maximal, as for
+leaf cells) in `run_dir/nodensity`, `--density_only` in `run_dir/density` — with the same
+crash / hang / retry rules and "no verdict is a crash", and adds the markers per rule. The
+density run's log table gives the deck's global densities (`FullDrcResult.densities`); a run
+without it is a crash. `drc.py` is unchanged (`extra_args` carries `--density_only` and
+`--density_thr`).
+
+## What the density deck measures (`tech/drc/rule_decks/density.drc`)
+
+* **Chip area:** prBoundary 189/0 if present, else EdgeSeal.boundary 39/4, else the layout
+  extent. Our block states its prBoundary: the block is "the chip".
+* **Material:** Activ + Activ:filler + Activ:mask; GatPoly + filler; Metal(n) / TopMetal(n) +
+  filler − slit (x/24).
+* **Rules** (values from `sg13g2_tech_default.json`):
+
+| layer | global min / max | 800 x 800 um window min / max |
+|---|---|---|
+| Activ | 35 % / 55 % (AFil.g, g1) | 25 % / 65 % (AFil.g2, g3) |
+| GatPoly | 15 % (GFil.g) | — |
+| Metal1..5 | 35 % / 60 % (Mn.j, k) | 25 % / 75 % (MnFil.h, k) |
+| TopMetal1, 2 | 25 % / 70 % (TMn.c, d) | — |
+
+* **Windows:** 800 x 800 um stepped by 400 um from the chip's lower-left, plus "backup" strips
+  along the top and right edges. The deck keeps **only windows lying wholly inside the chip
+  bbox** (`select_inside`): on a chip under 800 um in either direction no window rule ever fires
+  (tested: 0 % Activ on 1000 x 500 um gives AFil.g but no AFil.g2; on 1000 x 1000 um it does).
+  When the grid is one window (chip 800–1199 um) the lower-left window is also lost (a KLayout
+  1 x 1 tile quirk the deck works around only for its backup strips). Our `measure_density`
+  computes the windows the rule means: the deck's windows, where the chip is shorter than 800 um
+  spanning the whole chip in that direction, and the lower-left one kept. Its numbers equal the
+  deck's on every window the deck reports (checked on 1300 x 900 and 1000 x 1000 um test chips)
+  and its global densities equal the deck's table (test). On the 900 x 500 um block that gives
+  two windows, (0–800) and (100–900) x (0–500). The proposed gate `fill.density_findings`
+  (max 0) judges our measurement, so the window rules are not silently skipped.
+
+## Densities on the stand-in
+
+Stand-in (tests/test_fill.py): 900 x 500 um, prBoundary, four of our 150 um spirals (w 6,
+s 2.1, 2 turns; IND + nofill 210 x 210 um each: 39 % of the block), two GSG and two DC pads
+(nofill under each pad: 6 %), four MIM-like Metal5 + TopMetal1 20 um squares, Metal1..3 routes,
+a TopMetal2 line pad to pad, p+ Activ and GatPoly stand-ins. Global % / lowest window %:
+
+| layer | before | kit filler | onrung | onrung, 170 um spirals (47 % IND) | onrung, real cells* |
+|---|---|---|---|---|---|
+| Activ (≥35) | 0.5 | **22.6** / 21.7 | 41.0 / 39.2 | **34.7** / 33.1 | 35.6 / 33.2 |
+| GatPoly (≥15) | 0.0 | **13.4** | 21.3 | 18.0 | 18.4 |
+| Metal1 (≥35) | 0.6 | **24.2** / 23.2 | 42.1 / 40.3 | 35.6 / 34.1 | 36.9 / 34.5 |
+| Metal2 | 0.1 | **25.3** / 24.2 | 42.8 / 41.1 | 36.8 | 39.6 |
+| Metal3 | 0.1 | **21.6** / 20.9 | 42.8 | 36.8 | 39.6 |
+| Metal4 | 0.0 | **21.7** / 21.1 | 43.1 | 37.1 | 39.7 |
+| Metal5 | 0.4 | **21.8** / 21.1 | 42.9 | 36.9 | 40.3 |
+| TopMetal1 (≥25) | 0.5 | **20.6** | 26.8 | **22.8** | 25.5 |
+| TopMetal2 (≥25) | 13.2 | 30.8 | 36.8 | 33.2 | 34.7 |
+| deck (with density) | — | AFil.g, GFil.g, M1–5.j, TM1.c | clean | AFil.g, TM1.c | clean |
+
+Bold: below the minimum. The kit filler's windows (AFil.g2, MnFil.h: 20.9–24.2 %) are also
+under 25 %, which the deck does not report on this block (see Windows). No maximum is near.
+*Real cells: the stand-in's middle replaced by the signed-off gain cell (twice), the DC block
+(twice), the gate termination and the bias cell (their own spirals and MIMs add keep-out: IND
+42.5 %); explored in `build/fill/explore/real`, not a test (it needs the other flows' GDS).
+
+A third data point, the amplifier layout in progress (`build/amplifier/layout/t3/gds/amp_n3.gds`,
+3 cells, 1026 x 948 um, no prBoundary yet: the deck and `fill(require_outline=False)` use its
+extent; IND 22 % of it), copied to `build/fill/explore/amp_n3`: after our fill Activ 44.5 %,
+GatPoly 23.1 %, Metal1..5 46.3–47.5 %, TopMetal1/2 40.1 % (the targets, not the caps, bind),
+windows 35.5–49.2 %, kit deck with density clean. The keep-out check found 2 shapes there: the
+Metal1 ground buses under the lines reach 0.4 um into six spirals' IND / Metal1 nofill (they
+cover the 0.6 um tie ring, which sits 1 um outside IND, with an 8 um bus).
+
+Rule of thumb from these runs: after our fill, global ≈ drawn + 0.79 f (Activ, Metal) and
+≈ drawn + 0.52 f (TopMetal), f = fill-region fraction of the outline. So Activ and Metal need
+f ≥ ~45 %, TopMetal1 f ≥ ~48 % (less what TopMetal1 draws itself); f came out ≈ 0.97 − (IND +
+pad area) fraction on the stand-ins. TopMetal1 binds first, then Activ.
+
+## What cannot be met, and the honest options
+
+With the 30 um IND margin of the kit PCell (ours copies it), four 170 um spirals in 0.45 mm^2
+(47 % IND) cannot meet AFil.g (34.7 %) and TM1.c (22.8 %) with any fill the kit rules allow
+(the caps are the rules' geometric maxima; a test keeps this). A block-level waiver is not
+allowed. What can be done, honestly:
+
+1. **Floorplan to the budget:** keep IND + pad area under ~45 % of the block outline (f ≥ 50 %,
+   a little room above the 48 % TopMetal1 needs); a layout constraint for the tiler, checkable
+   from the IND and pad areas before any fill.
+2. **Enlarge the outline** the density is judged over: density is a die rule; the die (seal
+   ring, pad ring, spare area) adds fillable area. For the 170 um case TM1 needs ≈ 37 000 um^2
+   more fillable area (+8 %) at our TopMetal density.
+3. **Draw density where it is useful:** TopMetal1 ground/shield strips along the lines,
+   MIM top plates, wider TopMetal1 supply rails count as drawn TopMetal1.
+4. **Smaller no-fill areas, with evidence:** the 30 um IND margin (kit PCell default) and the
+   nofill under DC pads (our pad cell's choice, not a kit rule: under a DC pad fill costs
+   nothing; under a GSG pad it adds capacitance) are ours to revisit — the IND margin only with
+   a re-measured spiral model (Q, C) and the kit's LVS inductor recognition re-checked.
+5. Not options: fill inside IND (the kit LVS measures the inductor from the TopMetal shapes
+   inside IND, counting merged TopMetal2 polygons as turns; fill there also costs Q), a waiver,
+   or fill over the keep-outs' rules.
+
+## Keep-out check (`fill_keepout_violations`)
+
+The kit deck does not check fill against the nofill markers (only GFil.i, the marker's size).
+Ours counts, per fill layer, (a) filler (x/22) overlapping IND or that layer's nofill (x/23;
+for Activ also PWell:block) and (b) drawn shapes of that layer from another cell than the
+marker's own (the spiral's own windings and the pad's own metal are allowed) overlapping them.
+Proposed gates: `fill.in_keepout` max 0, `fill.foreign_in_keepout` max 0. Both engines give 0
+on the stand-in.
+
+## Planted faults (tests/test_fill.py)
+
+| fault | caught by |
+|---|---|
+| Metal2 filler 1 x 1 um 0.10 um from a Metal2 route | kit deck, M2Fil.c (one marker) |
+| Metal3 filler 5 x 5 um inside a spiral's IND | `fill_keepout_violations` (the kit deck stays clean on it) |
+| a Metal1 route of the top cell across a spiral's IND | `fill_keepout_violations` (foreign) |
+| two spirals with touching IND (merged GatPoly:nofill 420 um) | kit deck, GFil.i |
+| 0 % Activ on a 1000 x 500 um chip | our `density_findings` (AFil.g2); the deck misses it |
+
+## Other facts found
+
+* **GFil.i** (GatPoly:nofill at most 400 x 400 um) fires on one spiral above 340 um outer
+  (IND = outer + 60 um; tested at 345 um) — `SpiralParams` allows up to 400 um outer — and on
+  spirals whose IND markers touch (the deck merges them). The tiler must keep INDs apart.
+* The finished block must draw its prBoundary (189/0): the density deck takes it as the chip
+  area and `fill` refuses a block without it (the amplifier layout in progress has none).
+* Fill adds floating metal next to the lines; the extracted views of the cells are unfilled.
+  The post-layout netlist of the block should come from the filled GDS (or the keep-out from
+  RF routes be widened): open point for the extraction.
+
+## Timings (stand-in, fill + full deck with density)
+
+| machine | fill (onrung / kit) | DRC full, two runs in parallel | sequential | one `run_drc.py`, no option |
+|---|---|---|---|---|
+| 8 cores, 2 threads per run | 3.8 s / 3.6 s (6.5 s with the density measurements) | 17.6 s (main+maximal 17.6, density 4.2) | 21.7 s | 22.1 s |
+| 8 cores, 4 threads | 4.7 s / 3.6 s | 15.3 s | 22.1 s | 17.2 s |
+| 2 cores (`taskset -c 0,1`), 1 thread | 2.8 s / 2.5 s | 12.2 s | 15.3 s | 14.2 s |
+| 2 cores, 2 threads | 2.9 s / 2.6 s | 14.6 s | 18.7 s | 19.6 s |
+
+The core count does not matter at this size (runs vary by ±3 s); the main deck dominates. The
+stand-in with real cells took 29–33 s for the full deck (8 cores, 2 threads per run); the
+amplifier in progress (amp_n3, ~1 mm^2): fill 4.3 s, full deck 47 s on 8 cores (2 threads per
+run), fill 5.5 s and full deck 53 s on 2 cores (1 thread per run).
