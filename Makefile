@@ -20,10 +20,13 @@ FAULTS := mis_size short open spacing no_ring pin_swap cdl_pin_swap cdl_ng \
           bias_enable_half bias_ratio bias_short bias_spacing bias_no_ring bias_half_enable \
           dcblock_short \
           amp_gain_half amp_term_short amp_spacing amp_no_ring amp_open amp_spiral_turn
+# the table's other sizes (spec: conditions.amplifier.sizes without cells; a test compares),
+# each laid out whole and signed off in its own step and run folder
+AMP_SIZES := 2 4 5 6
 
 .PHONY: all setup flow signoff sims faults layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection \
         termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes sweep \
-        amp-layout amp-fill amp-post \
+        amp-layout amp-fill amp-post $(addprefix amp-layout-n,$(AMP_SIZES)) \
         check test clean $(addprefix fault-,$(FAULTS))
 
 all: setup
@@ -40,7 +43,8 @@ $(VENV)/.installed: requirements.txt
 
 # --- the flow (each step: python -m onrung.flow <step>)
 flow: signoff sims faults
-signoff: drc lvs guard extract spiral termination pad bias-layout dcblock amp-layout amp-fill
+signoff: drc lvs guard extract spiral termination pad bias-layout dcblock amp-layout amp-fill \
+         $(addprefix amp-layout-n,$(AMP_SIZES))
 sims: sim mc sim-extracted spiral-model tsection bias-sim bias-mc amp-size amp-sim amp-mc amp-sizes amp-post
 faults: $(addprefix fault-,$(FAULTS))
 
@@ -59,7 +63,7 @@ amp-sim amp-mc amp-sizes sweep: extract termination bias-layout dcblock
 	$(FLOW) $@
 # the laid-out block: drawn from the cells' generators (its own run folder), then filled and
 # simulated from its own extraction
-amp-layout: setup
+amp-layout $(addprefix amp-layout-n,$(AMP_SIZES)): setup
 	$(FLOW) $@
 amp-fill amp-post: amp-layout
 	$(FLOW) $@
@@ -74,7 +78,8 @@ check: setup
 # --- CI: the whole flow and the faults in parallel, then pytest, then the checker
 test: setup
 	-$(MAKE) -k -j$(NPROC) flow
-	$(PY) -m pytest -q tests; p=$$?; $(FLOW) check; c=$$?; exit $$(( p | c ))
+	t=$$(date +%s); $(PY) -m pytest -q --durations=15 tests; p=$$?; echo "pytest: exit $$p, $$(( $$(date +%s) - t )) s"; \
+	$(FLOW) check; c=$$?; $(FLOW) times; exit $$(( p | c ))
 
 clean:
 	rm -rf build

@@ -171,11 +171,17 @@ def check(spec: spec_mod.Spec, recs: list[dict], signoff: list[dict] | None = No
             if s["result"] not in ("pass", "nokit"):
                 bad_signoff.append(name)
         print(file=out)
+    for rel in spec.releases:
+        print(f"release {rel.tag} (N = {rel.cells}, {rel.note}): {len(rel.rows)} binding rows; "
+              "a miss of any of them fails CI", file=out)
     print("not yet met", file=out)
     for row, why in unmet:
-        listed = row.name in spec.not_yet_met or "nokit" in why
+        rel = spec.released(row.name)
+        listed = (row.name in spec.not_yet_met and rel is None) or "nokit" in why
+        flag = (f"  [released in {rel.tag}: FAILS CI]" if rel is not None else
+                "  [NOT in the not_yet_met list: FAILS CI]")
         print(f"  - {row.name:26s} {row.limit_text():>16s}  (brief: {row.brief}) — {why}"
-              f"{'' if listed else '  [NOT in the not_yet_met list: FAILS CI]'}", file=out)
+              f"{'' if listed else flag}", file=out)
         if not listed and "nokit" not in why:
             fails.append(row.name)
     if not unmet:

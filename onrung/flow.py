@@ -28,8 +28,10 @@ Steps (the Makefile chains them; each writes its result under build/results/):
   amp-layout     the table's size laid out whole: DRC, LVS, guard ring, extraction, views
   amp-fill       fill on a copy of the block, then the full deck with density
   amp-post       the post-layout view at every corner, the checks, the Monte Carlo
+  amp-layout-n<N> each other size of the table laid out whole: DRC, LVS, guard ring
   fault-<name>   one planted fault (FAULTS below)
   check          the checker's table (exit 1 on a miss)
+  times          every step's wall time and the critical path (printed, gates nothing)
 
 Every step is timed; the seconds go with its result.  Where the kit is expected
 (ONRUNG_REQUIRE_KIT=1) a missing kit fails the step instead of saying `nokit`.
@@ -291,7 +293,8 @@ def _cell_steps():
     st = {"termination": term.step, "pad": pad.step, "bias-sim": bias.sim, "bias-mc": bias.mc,
           "bias-layout": bias.layout, "dcblock": dcb.step, "amp-size": amp.size,
           "amp-sim": amp.sim, "amp-mc": amp.mc, "amp-sizes": amp.sizes, "sweep": amp.sweep,
-          "amp-layout": amp_lay.layout, "amp-fill": amp_lay.fill, "amp-post": amp_lay.post}
+          "amp-layout": amp_lay.layout, "amp-fill": amp_lay.fill, "amp-post": amp_lay.post,
+          **amp_lay.size_steps()}
     fl = {**{f: (term.fault, term.fault_record) for f in term.FAULTS},
           **{f: (dcb.fault, dcb.fault_record) for f in dcb.FAULTS},
           **{f: (pad.fault, pad.fault_record) for f in pad.FAULTS},
@@ -393,6 +396,9 @@ def main(argv=None) -> int:
     if step == "check":
         from onrung import checker
         return checker.main(argv[1:])
+    if step == "times":
+        from onrung import timing
+        return timing.main(argv[1:])
     fn = STEPS.get(step)
     if fn is None and step.startswith("fault-") and step[6:] in FAULTS:
         fn = lambda: _fault(step[6:])   # noqa: E731
@@ -411,14 +417,19 @@ def main(argv=None) -> int:
         print(f"{step}: {e}")       # no kit here: say so, lose nothing, do not fail
         return 0
     _forget(step)
+    t0, rc = time.time(), 1
     try:
         ok = bool(fn())
         _finished(step, ok)
-        return 0 if ok else 1
+        rc = 0 if ok else 1
+        return rc
     except Exception as e:   # a crashed step is an error with its reason, never a pass
         traceback.print_exc()
         print(f"error: step {step} crashed: {e}", file=sys.stderr)
         return 1
+    finally:
+        from onrung import timing
+        timing.record(step, t0, time.time(), rc)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ from __future__ import annotations
 import os
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -39,6 +40,11 @@ def workers() -> int:
     return max(1, int(os.environ.get("ONRUNG_JOBS", os.cpu_count() or 1)))
 
 
+#: at most workers() ngspice processes at once in this process, however many pools call in
+#: (a step that runs several sizes or benches side by side shares the cores, never more)
+_SLOTS = threading.BoundedSemaphore(workers())
+
+
 def run_ngspice(deck: str, run_dir: Path, name: str = "bench.cir", timeout: int = 600) -> Run:
     """Write ``deck`` into ``run_dir`` beside the kit's .spiceinit and run ngspice in batch."""
     kit.require("ngspice")
@@ -48,8 +54,9 @@ def run_ngspice(deck: str, run_dir: Path, name: str = "bench.cir", timeout: int 
     run_dir.mkdir(parents=True)
     shutil.copy(kit.spiceinit(), run_dir / ".spiceinit")
     (run_dir / name).write_text(deck)
-    p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=kit.tool_env(),
-                       capture_output=True, text=True, timeout=timeout)
+    with _SLOTS:
+        p = subprocess.run(["ngspice", "-b", name], cwd=run_dir, env=kit.tool_env(),
+                           capture_output=True, text=True, timeout=timeout)
     out = p.stdout + p.stderr
     (run_dir / "ngspice.log").write_text(out)
     bad = [l for l in out.splitlines()

@@ -71,10 +71,23 @@ class Row:
 
 
 @dataclass(frozen=True)
+class Release:
+    tag: str
+    note: str
+    cells: int
+    rows: tuple[str, ...]
+
+
+@dataclass(frozen=True)
 class Spec:
     rows: tuple[Row, ...]
     not_yet_met: tuple[str, ...]
     conditions: dict
+    releases: tuple[Release, ...] = ()
+
+    def released(self, name: str) -> Release | None:
+        """The first release that cut row ``name`` (from it on, a miss fails CI)."""
+        return next((r for r in self.releases if name in r.rows), None)
 
     def row(self, name: str) -> Row:
         for r in self.rows:
@@ -165,7 +178,43 @@ def load(path: Path | str = SPEC) -> Spec:
         for n in mc_rows:
             if n not in seen or next(r for r in rows if r.name == n).block != block:
                 raise SpecError(f"{path.name}: {block}.mc.rows names {n!r}, not a row of {block}")
-    return Spec(tuple(rows), nym, conds)
+    rels = _releases(doc.get("releases"), rows, nym, path)
+    return Spec(tuple(rows), nym, conds, rels)
+
+
+def _releases(doc, rows, nym, path: Path) -> tuple[Release, ...]:
+    """The releases cut so far.  Each names binding rows of the table, a release note that
+    exists, and the size it released; no released row may be on not_yet_met again."""
+    if doc is None:
+        return ()
+    if not isinstance(doc, list):
+        raise SpecError(f"{path.name}: 'releases' must be a list")
+    by = {r.name: r for r in rows}
+    out, tags = [], set()
+    for i, rel in enumerate(doc):
+        where = f"{path.name} release {i}"
+        if not isinstance(rel, dict) or set(rel) != {"tag", "note", "cells", "rows"}:
+            raise SpecError(f"{where}: needs exactly tag, note, cells, rows")
+        if rel["tag"] in tags:
+            raise SpecError(f"{where}: duplicate tag {rel['tag']!r}")
+        tags.add(rel["tag"])
+        if not (SPEC.parent.parent / rel["note"]).is_file():
+            raise SpecError(f"{where}: release note {rel['note']} not found")
+        if isinstance(rel["cells"], bool) or not isinstance(rel["cells"], int):
+            raise SpecError(f"{where}: cells must be an integer")
+        names = tuple(rel["rows"] or ())
+        if not names:
+            raise SpecError(f"{where}: a release names the rows it cut")
+        for n in names:
+            if n not in by:
+                raise SpecError(f"{where}: names {n!r}, which is no row")
+            if not by[n].binding:
+                raise SpecError(f"{where}: names {n!r}, a stretch row (a release cuts binding rows)")
+            if n in nym:
+                raise SpecError(f"{where}: {n!r} is on not_yet_met, but from {rel['tag']} on a miss "
+                                "of it fails CI (a released row never goes back on the list)")
+        out.append(Release(rel["tag"], rel["note"], rel["cells"], names))
+    return tuple(out)
 
 
 def _check_conditions(conds: dict, where: str) -> None:

@@ -469,3 +469,19 @@ rows:
 # v0.1 (issue 8): the six amplifier rows are met on the laid-out block's own extraction
 # (postlayout) at every corner and over the Monte Carlo; from here a miss fails CI.
 not_yet_met: []
+
+# releases: what each release cut.  A release is cut only while not_yet_met is empty, and
+# from then on a miss of any of its rows fails CI: not_yet_met may never name one of them
+# again (the loader refuses it).  `rows` is every binding row of the table at the cut.
+releases:
+  - tag: v0.1
+    note: docs/release-v0.1.md
+    cells: 3
+    rows: [amplifier.s21_avg, amplifier.s11, amplifier.s22, amplifier.p1db, amplifier.pdc,
+           amplifier.enable_settle,
+           gain_cell.gm, gain_cell.id_max, gain_cell.id_min, gain_cell.cin, gain_cell.cout,
+           term_gate.r, term_gate.z_2ghz, term_gate.ph_2ghz, term_gate.z_14ghz, term_gate.ph_14ghz,
+           term_drain.r, term_drain.z_2ghz, term_drain.ph_2ghz, term_drain.z_14ghz,
+           term_drain.ph_14ghz,
+           bias.id_cell_min, bias.id_cell_max, bias.gm, bias.i_vdd_on, bias.i_vdd_off,
+           bias.i_cells_off, bias.t_settle, bias.vcas, pad.c_sig, dcblock.x_2ghz]

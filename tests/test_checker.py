@@ -170,6 +170,8 @@ def test_binding_row_not_evaluated_fails(tmp_path):
     y = text[:views] + "    views: []\n" + text[views + len("    views: [extracted, postlayout]\n"):]
     y = y.replace(", rows: [amplifier.s21_avg, amplifier.pdc]}", "}").replace(
         "    mc: {view: postlayout, corner: tt, samples: 20, seed: 1}\n", "", 1)
+    # the table before v0.1 was cut (a released row may not be listed: test_spec)
+    y = y[:y.index("\nreleases:")] + "\n"
     p = tmp_path / "s.yaml"
     p.write_text(y)
     sp = spec.load(p)
@@ -207,3 +209,14 @@ def test_required_signoff_names_the_spiral_sweep():
     req = checker.required_signoff()
     assert sum(r.startswith("spiral signoff spiral_") for r in req) >= 6
     assert "spiral sweep finished" in req and "spiral model finished" in req
+
+
+def test_released_row_miss_names_the_release():
+    """A miss of a row v0.1 cut fails CI and says which release holds it."""
+    recs = _recs()
+    for r in recs:
+        if r["block"] == "amplifier" and r["corner"] == "tt":
+            r["figures"]["p1db_out"] = 3.59         # just under the row's 3.6 dBm
+    fails, text = _run(recs)
+    assert fails == ["amplifier.p1db"] and "[released in v0.1: FAILS CI]" in text
+    assert "release v0.1 (N = 3" in text

@@ -98,3 +98,21 @@ def test_crashed_step_leaves_a_fail_record(tmp_path, need_kit):
     assert r.returncode != 0
     rec = json.loads((tmp_path / "results/signoff/gain_cell/lvs.json").read_text())
     assert rec["figures"]["result"] == "FAIL"
+
+
+def test_makefile_signs_off_every_other_size():
+    """The Makefile's AMP_SIZES are the table's sizes but the release size, each a flow step
+    that the sign-off target runs and the checker requires."""
+    import re
+    from onrung import checker, flow, spec, timing
+    from onrung.cells.amplifier import layout_steps as LS
+    c = spec.load().block_conditions("amplifier")
+    want = [n for n in c["sizes"] if n != c["cells"]]
+    mk = (REPO / "Makefile").read_text()
+    assert [int(x) for x in re.search(r"^AMP_SIZES := (.*)$", mk, re.M).group(1).split()] == want
+    g = timing.make_graph()
+    for n in want:
+        assert f"amp-layout-n{n}" in g["signoff"] and f"amp-layout-n{n}" in flow.STEPS
+        for s in LS.SIZE_STEPS:
+            assert f"amplifier n{n} {s}" in checker.required_signoff()
+    assert f"amp-layout-n{c['cells']}" not in flow.STEPS

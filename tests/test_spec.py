@@ -62,3 +62,50 @@ def test_corners_bound_each_row():
     assert want <= {(v["mos"], v["temp"]) for v in c.values()}
     for block in ("gain_cell", "amplifier"):
         assert set(spec.load().block_conditions(block)["corners"]) == set(c)
+
+
+def _with(tmp_path, edit):
+    """The table with one edit, written beside the test (the real table is never touched)."""
+    import yaml
+    doc = yaml.safe_load(spec.SPEC.read_text())
+    edit(doc)
+    p = tmp_path / "onrung.yaml"
+    p.write_text(yaml.safe_dump(doc, sort_keys=False))
+    return p
+
+
+def test_release_v01_cut_the_amplifier_rows():
+    """v0.1 (issue 8): the 3-cell amplifier's six rows and every cell row, all binding;
+    not_yet_met empty when it was cut."""
+    s = spec.load()
+    rel = s.releases[0]
+    assert rel.tag == "v0.1" and rel.cells == 3 == s.block_conditions("amplifier")["cells"]
+    amp = {r.name for r in s.block_rows("amplifier") if r.binding}
+    assert len(amp) == 6 and amp <= set(rel.rows)
+    assert all(s.row(n).binding for n in rel.rows)
+    assert not set(rel.rows) & set(s.not_yet_met)
+    assert s.released("amplifier.s22") is rel and s.released("amplifier.pae") is None
+
+
+@pytest.mark.parametrize("edit,msg", [
+    (lambda d: d.__setitem__("not_yet_met", ["amplifier.s11"]), "never goes back on the list"),
+    (lambda d: d["releases"][0]["rows"].append("amplifier.pae"), "a stretch row"),
+    (lambda d: d["releases"][0]["rows"].append("amplifier.gain"), "which is no row"),
+    (lambda d: d["releases"][0].__setitem__("note", "docs/release-v9.md"), "not found"),
+    (lambda d: d["releases"][0].pop("cells"), "exactly tag, note, cells, rows"),
+    (lambda d: d["releases"].append(dict(d["releases"][0])), "duplicate tag"),
+    (lambda d: d["releases"][0].__setitem__("rows", []), "names the rows it cut"),
+])
+def test_release_is_kept(tmp_path, edit, msg):
+    """From the first release on, a released row can not be waived by listing it again."""
+    with pytest.raises(spec.SpecError, match=msg):
+        spec.load(_with(tmp_path, edit))
+
+
+def test_unreleased_row_may_be_listed(tmp_path):
+    """A row the release did not cut (a new block's, say) may still go on the list."""
+    def edit(d):
+        d["releases"][0]["rows"].remove("dcblock.x_2ghz")
+        d["not_yet_met"] = ["dcblock.x_2ghz"]
+    s = spec.load(_with(tmp_path, edit))
+    assert s.not_yet_met == ("dcblock.x_2ghz",) and s.released("dcblock.x_2ghz") is None

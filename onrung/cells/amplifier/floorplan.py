@@ -41,10 +41,13 @@ TM2_SPACE_WIDE = 6.0      # TopMetal2 to TopMetal2 where a run is wider than 5 �
 LINE_W_GATE = 6.0         # gate line and taps (no DC)
 TAP_W = 6.0               # taps, both lines
 TAP_X0, TAP_X1 = 1.80, 7.80   # tap across x, in gain-cell coordinates (over the in-bus / out band)
-CELL_GAP = 8.0            # between gain cells (ground strap room)
+GB_W = 8.0                # ground bus width (Metal1 + Metal2)
+# between gain cells: the ground strap (GB_W) with 1 µm to either cell's box (the rings' Metal1
+# is 0.165 µm inside it; a gap of GB_W alone left 0.165 µm, under M1.b, where N = 2's pitch is
+# the cell's own)
+CELL_GAP = GB_W + 2.0
 SPIRAL_GAP = 0.0          # between spiral cells (their tie rings may abut)
 BRIDGE_GAP = 2.0          # the cut in a run where Magic sees the route's black box
-GB_W = 8.0                # ground bus width (Metal1 + Metal2)
 CELL_CLEAR = 4.0          # line edge to a cell's edge
 LEAF_GAP = 8.0            # between leaf cells and other things
 DRAIN_OUT_WIDTHS = (6.0, 8.0, 10.0, 12.0, 16.0, 20.0)

@@ -7,6 +7,9 @@
   amp-fill     fill (onrung.signoff.fill) on a copy, then the full deck WITH density
   amp-post     the post-layout view at every corner (S, P1dB/PAE, DC power, enable) with the
                independent checks, Touchstone per corner; then the table's Monte Carlo
+  amp-layout-n<N>  each other size of the table (conditions.amplifier.sizes) laid out whole and
+               signed off: DRC (full deck, no density), LVS, the guard-ring check (its own run
+               folder, build/amplifier/layout/n<N>; fill and density run on the release size)
   fault-amp_*  the planted faults on the whole amplifier (FAULTS)
 
 Every step records its sign-off (``amplifier <step>``) and the figures for the checker.
@@ -38,8 +41,24 @@ FAULTS = {"amp_gain_half": ("gain_half", "s21"), "amp_term_short": ("term_short"
           "amp_open": ("open", "lvs"), "amp_spiral_turn": ("spiral_turn", "lvs")}
 
 
+SIZE_STEPS = ("layout", "drc", "lvs", "guard ring")
+
+
+def other_sizes() -> list[int]:
+    """The table's sizes other than the release size (each signed off by amp-layout-n<N>)."""
+    from onrung import spec
+    c = spec.load().block_conditions(BLOCK)
+    return [n for n in c.get("sizes", []) if n != c["cells"]]
+
+
+def size_steps() -> dict[str, "callable"]:
+    """Flow step name -> its function, one per other size."""
+    return {f"amp-layout-n{n}": (lambda n=n: layout_size(n)) for n in other_sizes()}
+
+
 def required(faults: bool = True) -> list[str]:
     return ([f"{BLOCK} {s}" for s in STEPS] + [f"{BLOCK} {s}" for s in POST_STEPS]
+            + [f"{BLOCK} n{n} {s}" for n in other_sizes() for s in SIZE_STEPS]
             + ([f"{BLOCK} fault {FAULTS[f][0]} caught" for f in FAULTS] if faults else []))
 
 
@@ -155,6 +174,34 @@ def layout() -> bool:
     views.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(al.cdl, views / f"{p.cell}.cdl")
     shutil.copyfile(px.netlist, views / f"{p.cell}_postlayout.spice")
+    return ok
+
+
+def layout_size(n: int) -> bool:
+    """``make amp-layout-n<N>``: another size drawn whole by the same tiler and signed off
+    (DRC without density, LVS with every device's sizes, the guard-ring check)."""
+    from onrung.cells.amplifier import layout as L
+    for s in SIZE_STEPS:
+        results.placeholder(BLOCK, f"n{n} {s}")
+    p = A.AmpParams(n)
+    run = ROOT / f"n{n}"
+    al = L.build(p, run / "gds")
+    fp = al.plan.floorplan
+    o = fp.outline_box()
+    ok = results.signoff(BLOCK, f"n{n} layout", True,
+                         f"{p.cell}: {o.w:.1f} x {o.h:.1f} um; pitch {fp.pitch} um; "
+                         f"{len(fp.spirals)} line spirals, {len(fp.runs)} routed runs", al.seconds,
+                         gds=str(al.gds))
+    d = _drc(al.gds, al.cell, run / "drc")
+    ok &= results.signoff(BLOCK, f"n{n} drc", d.clean, f"full deck without density: {d.count} "
+                          "violations" + ("" if d.clean else f" {d.per_rule}"), d.seconds)
+    v = _lvs(al, run / "lvs")
+    ok &= results.signoff(BLOCK, f"n{n} lvs", v.match, f"match {v.counts}" if v.match else
+                          "MISMATCH: " + "; ".join(v.reasons[:4]), v.seconds)
+    t0 = time.monotonic()
+    g = _guard(al.gds, al.cell)
+    ok &= results.signoff(BLOCK, f"n{n} guard ring", g.ok, g.summary() if hasattr(g, "summary")
+                          else str(g), time.monotonic() - t0)
     return ok
 
 

@@ -164,11 +164,14 @@ def sizes(short: bool = True) -> bool:
     t0 = time.monotonic()
     cond = bench.Conditions.from_spec()
     others = [n for n in cond.sizes if n != cond.cells]
-    out = {}
-    for n in others:
+
+    def one(n):     # the sizes side by side; onrung.sim caps the ngspice runs at the cores
         p = A.AmpParams(n=n)
-        out[f"n{n}"] = bench.run_corners(p, "extracted", extracted_parts(p), root=BUILD / "amplifier",
-                                         corners=("tt",), cond=cond, short=short)["tt"]
+        return bench.run_corners(p, "extracted", extracted_parts(p), root=BUILD / "amplifier",
+                                 corners=("tt",), cond=cond, short=short)["tt"]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(others) or 1) as ex:
+        out = {f"n{n}": f for n, f in zip(others, ex.map(one, others))}
     results.write("study", "amplifier", "sizes", out, seconds=round(time.monotonic() - t0, 1),
                   conditions={"corner": cond.corner_defs["tt"], "view": "extracted"})
     print(bench.report(out, cond))

@@ -26,7 +26,8 @@ And the N-cell amplifier for N = 2 to 6 (the first release: N = 3, docs/release-
 - laid out whole by the tiler (one GDS: cells, spirals, runs, pads, ground, bias routing),
   filled, and signed off: kit DRC with density, kit LVS with every device's sizes, the
   guard-ring check; extracted whole with every spiral and every run's inductance kept as a
-  two-port model;
+  two-port model; every other size (2, 4, 5, 6) laid out by the same tiler and signed off
+  in CI too (DRC without density, LVS, guard ring);
 - measured on that extraction (the table's `postlayout` view) at every corner, over a
   Monte Carlo and against independent computations (docs/amplifier_benches.md); also
   from the cells' extracted views (the first milestone, docs/milestone1.md).
@@ -100,13 +101,17 @@ shared machinery apart.
 
 Make targets: `layout drc lvs guard extract sim mc sim-extracted spiral spiral-model tsection
 termination pad bias-sim bias-mc bias-layout dcblock amp-size amp-sim amp-mc amp-sizes
-amp-layout amp-fill amp-post faults check`, and `make sweep` (the amplifier's full forms: 1 dB power steps, longer transients;
-not in CI).
+amp-layout amp-fill amp-post amp-layout-n2 amp-layout-n4 amp-layout-n5 amp-layout-n6 faults check`
+(`amp-layout-n<N>`: the table's other sizes laid out whole, DRC, LVS and guard ring; fill and
+density run on the release size), and `make sweep` (the amplifier's full forms: 1 dB power
+steps, longer transients; not in CI).  `make test` ends with every step's wall time and the
+flow's critical path (`python -m onrung.flow times`, from the Makefile's own graph).
 Run folders: `build/gain_cell/{layout,pex,sim}/…`, `build/spiral/<cell>/…`,
 `build/term_gate/…`, `build/term_drain/…`, `build/bias/…`, `build/pad/…`, `build/dcblock/…`,
 `build/amplifier/<view>/<corner>/<bench>/…` (Touchstone per corner in `build/amplifier/s2p/`),
 `build/amplifier/layout/clean/{gds,drc,lvs,ext,filled,drc_density}/…` (the laid-out block;
 its CDL and post-layout netlist copied to `build/amplifier/views/`),
+`build/amplifier/layout/n<N>/{gds,drc,lvs}/…` (the other sizes), `build/timing/` (step times),
 `build/faults/<fault>/…`, `build/studies/…`; results: `build/results/`. Nothing in
 `build/` is committed.
 
@@ -118,6 +123,9 @@ its CDL and post-layout netlist copied to `build/amplifier/views/`),
   back and compares it with the table.
 - NaN, inf or a missing figure fails; in a Monte Carlo run the failing sample is
   named by its seed. A binding row nobody evaluated fails unless it is on `not_yet_met`.
+- Releases (`releases:` in the table; v0.1 is tagged): a release is cut only with
+  `not_yet_met` empty, and names the rows it cut; from then on a miss of any of them fails
+  CI, and the table refuses to load with one of them back on `not_yet_met`.
 - LVS: the verdict comes from the .lvsdb alone (every pair an exact Match, pins and
   labelled nets paired by the same name, MOS fingers per device equal to the CDL's
   ng·m); the kit log is kept for the record only.
