@@ -75,10 +75,24 @@ $(addprefix fault-,$(FAULTS)): setup
 check: setup
 	$(FLOW) check
 
-# --- CI: the whole flow and the faults in parallel, then pytest, then the checker
+# --- pytest, one process per test file, as many at once as there are cores (each file keeps
+# its own run folders); each file's output in build/pytest/<file>.out, printed whole
+TEST_FILES := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
+PYTESTS    := $(addprefix pytest-,$(TEST_FILES))
+.PHONY: pytest $(PYTESTS)
+pytest: $(PYTESTS)
+	@echo "pytest: all $(words $(PYTESTS)) test files passed"
+$(PYTESTS): pytest-%: setup
+	@mkdir -p build/pytest
+	@t=$$(date +%s); $(PY) -m pytest -q -p no:cacheprovider --durations=5 tests/$*.py > build/pytest/$*.out 2>&1; \
+	rc=$$?; cat build/pytest/$*.out; echo "pytest tests/$*.py: exit $$rc, $$(( $$(date +%s) - t )) s"; exit $$rc
+
+# --- CI: the whole flow and the faults in parallel, then pytest (files in parallel), then the
+# checker, then every step's wall time and the critical path
 test: setup
 	-$(MAKE) -k -j$(NPROC) flow
-	t=$$(date +%s); $(PY) -m pytest -q --durations=15 tests; p=$$?; echo "pytest: exit $$p, $$(( $$(date +%s) - t )) s"; \
+	t=$$(date +%s); rm -rf build/pytest; $(MAKE) -k -j$(NPROC) -Otarget pytest; p=$$?; \
+	echo "pytest: exit $$p, $$(( $$(date +%s) - t )) s on $(NPROC) cores"; \
 	$(FLOW) check; c=$$?; $(FLOW) times; exit $$(( p | c ))
 
 clean:

@@ -52,11 +52,6 @@ P = gc.GainCellParams()
 LAYOUT_DIR = BUILD / "gain_cell" / "layout"
 PEX_DIR = BUILD / "gain_cell" / "pex"
 SIM_DIR = BUILD / "gain_cell" / "sim"
-#: nets whose extracted metal resistance is added to the re-simulated netlist (src: from
-#: its label at the source inductor's port to the transistors); in/vcas are left out:
-#: their extracted path is mostly gate poly, which the kit's rfmode=1 model already
-#: charges (it would count twice)
-SERIES_R_PINS = ("out", "src")
 
 
 def _signoff(step: str, ok: bool, detail: str, seconds: float, block: str = "gain_cell", **extra):
@@ -105,7 +100,7 @@ def extract():
     _layout()
     t0 = time.monotonic()
     rr = resistance_report(LAYOUT_DIR, gc.CELL, gc.PINS + gc.NETS, PEX_DIR / "r")
-    series = {p: rr[p]["effective_ohm"] for p in SERIES_R_PINS}
+    series = {p: rr[p]["effective_ohm"] for p in gc.SERIES_R_NETS}
     from onrung.cells.spiral.views import spice_subckt as spiral_model
     r = pex(LAYOUT_DIR, gc.CELL, gc.PINS, PEX_DIR / "c", series_r=series,
             blackboxes={P.ls.cell_name: spiral_model(P.ls)})

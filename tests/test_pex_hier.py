@@ -372,3 +372,71 @@ def test_lvsdb_read_pins_below_the_top():
     assert not top["ok"] and any("pin" in r and "EN" in r for r in top["reasons"]), top["reasons"]
     sub = _fake_lvsdb("sub_pin_mismatch")
     assert not sub["ok"] and any("VCAS" in r for r in sub["reasons"]), sub["reasons"]
+
+
+# the gain cell as the block nests it: its source spiral a black box on the internal net src
+# (labelled at the spiral's port), the source fingers inside a device cell
+SPIRAL = "spiral_w3p00_s2p10_d20p00_n1_N"
+SPIRAL_MODEL = f".subckt {SPIRAL} LA LB sub\nR1 LA n1 0.3\nL1 n1 LB 4.9e-11\n.ends {SPIRAL}\n"
+MAGIC_SRC = f"""* NGSPICE file created from amp_n1.ext - technology: ihp-sg13g2
+
+.subckt nmos_dev d g s b
+X0 d g s b sg13_lv_nmos w=5u l=0.13u ad=1p as=1p pd=12u ps=12u
+.ends
+
+.subckt gain_cell in out vcas sub
+Xdev_0 mid in src sub nmos_dev
+X1 out vcas mid sub sg13_lv_nmos w=5u l=0.13u ad=1p as=1p pd=12u ps=12u
+X{SPIRAL}_0 src sub sub {SPIRAL}
+C0 src sub 3f
+.ends
+
+.subckt amp_n1 rfin rfout vdd en sub
+Xgain_cell_0 rfin rfout vdd sub gain_cell
+.ends
+"""
+
+
+def test_series_r_on_an_internal_net_sits_between_the_box_and_the_devices():
+    """The gain cell's src wiring R (its own extresist) in the block: the spiral stays on src,
+    the source fingers and src's capacitance move behind the resistor."""
+    subs, _ = PR.parse(MAGIC_SRC)
+    boxes: list = []
+    _, fingers, caps, ress = PR.flatten(subs, "amp_n1", [], {SPIRAL}, boxes,
+                                        {"gain_cell": {"src": 0.48, "out": 0.7}})
+    assert sorted(ress) == [("Xgain_cell_0/src", "Xgain_cell_0/src_int", 0.48),
+                            ("rfout", "Xgain_cell_0/out_int", 0.7)]
+    assert boxes == [(SPIRAL, ["Xgain_cell_0/src", "sub", "sub"])]
+    cs = [f for f in fingers if f.g == "rfin"]
+    assert len(cs) == 1 and cs[0].s == "Xgain_cell_0/src_int"
+    assert ("Xgain_cell_0/src_int", "sub") in {(a, b) for a, b, _ in caps}
+    text, summ = PR.reduce(MAGIC_SRC, "amp_n1", PINS, blackboxes={SPIRAL: SPIRAL_MODEL},
+                           series_r_cells={"gain_cell": {"src": 0.48}})
+    rs = {(t[1], t[2]): float(t[3]) for t in _lines(text) if t[0].startswith("RP")}
+    assert rs == {("Xgain_cell_0/src", "Xgain_cell_0/src_int"): 0.48}
+    assert summ["blackboxes"] == [[SPIRAL, "Xgain_cell_0/src", "sub", "sub"]]
+    # without it the spiral and the fingers share src (the omission the block view had)
+    _, f2, _, r2 = PR.flatten(subs, "amp_n1", [], {SPIRAL}, [])
+    assert r2 == [] and [f.s for f in f2 if f.g == "rfin"] == ["Xgain_cell_0/src"]
+
+
+def test_series_r_on_a_port_a_black_box_sits_on():
+    """Where Magic makes src a port of the gain cell (its spiral a subcell), the spiral stays
+    with the parent's net and the devices move behind the resistor, as for an internal net."""
+    text = MAGIC_SRC.replace(".subckt gain_cell in out vcas sub", ".subckt gain_cell in out vcas sub src")
+    text = text.replace("Xgain_cell_0 rfin rfout vdd sub gain_cell",
+                        "Xgain_cell_0 rfin rfout vdd sub gsrc gain_cell")
+    subs, _ = PR.parse(text)
+    boxes: list = []
+    _, fingers, caps, ress = PR.flatten(subs, "amp_n1", [], {SPIRAL}, boxes,
+                                        {"gain_cell": {"src": 0.48}})
+    assert ress == [("gsrc", "Xgain_cell_0/src_int", 0.48)]
+    assert boxes == [(SPIRAL, ["gsrc", "sub", "sub"])]
+    assert [f.s for f in fingers if f.g == "rfin"] == ["Xgain_cell_0/src_int"]
+    assert ("Xgain_cell_0/src_int", "sub") in {(a, b) for a, b, _ in caps}
+
+
+def test_series_r_on_a_net_the_cell_has_not_is_an_error():
+    subs, _ = PR.parse(MAGIC_SRC)
+    with pytest.raises(ValueError, match="'srcx', which it has not"):
+        PR.flatten(subs, "amp_n1", [], {SPIRAL}, [], {"gain_cell": {"srcx": 0.48}})

@@ -81,9 +81,13 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
     """Flat fingers, capacitors and resistors of cell ``top`` on its port/net names;
     kit passive devices (PASSIVES) are appended to ``passives`` as (model, nets, params),
     calls of ``blackboxes`` (cells Magic saw as abstract views: spirals) to ``boxes`` as
-    (cell, nets), without descending into them.  ``series_r_cells`` (cell -> {port: ohm}):
-    every instance of the cell gets a lumped resistor between the parent's net and its port
-    (the cell's own extracted wiring R, measured when the cell was signed off alone)."""
+    (cell, nets), without descending into them.  ``series_r_cells`` (cell -> {net: ohm}):
+    every instance of the cell gets a lumped resistor (the cell's own extracted wiring R,
+    measured when the cell was signed off alone) on that net, between the parent's net and
+    the black boxes the cell holds on it (the gain cell's source spiral on src, which Magic
+    may make a port or keep internal) on one side and the cell's own devices, wiring and
+    subcells on the other, as :func:`reduce`'s ``series_r`` does at the top.  A net the cell
+    does not have is an error."""
     series_r_cells = series_r_cells or {}
     fingers: list[Finger] = []
     passives = [] if passives is None else passives
@@ -91,8 +95,12 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
     caps: list[tuple[str, str, float]] = []
     ress: list[tuple[str, str, float]] = []
 
-    def walk(sub: Subckt, path: str, nmap: dict[str, str]):
-        def net(n):
+    def walk(sub: Subckt, path: str, nmap: dict[str, str], split: dict[str, str] | None = None):
+        split = split or {}
+
+        def net(n, box=False):
+            if not box and n in split:       # the devices' side of an internal net's series R
+                return split[n]
             if n in nmap:
                 return nmap[n]
             if n in ("0", "gnd", "GND"):
@@ -111,7 +119,7 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
                 model = args[-1]
                 nodes = args[:-1]
                 if model in blackboxes:
-                    boxes.append((model, [net(n) for n in nodes]))
+                    boxes.append((model, [net(n, box=True) for n in nodes]))
                 elif model in DEVICES:
                     d, g, s, b = (net(n) for n in nodes)
                     fingers.append(Finger(path, model, d, g, s, b, {k: num(v) for k, v in kv.items()}))
@@ -125,12 +133,18 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
                     child = subs[model]
                     cpath = f"{path}/{tok[0]}" if path else tok[0]
                     cmap = {p: net(n) for p, n in zip(child.ports, nodes)}
+                    csplit = {}
                     for port, r in (series_r_cells.get(model) or {}).items():
-                        if port in cmap and r > 0:
-                            inner = f"{cpath}/{port}_int"
-                            ress.append((cmap[port], inner, r))
-                            cmap[port] = inner
-                    walk(child, cpath, cmap)
+                        if port not in cmap and port not in _nets(child):
+                            raise ValueError(f"series R on {model}'s net {port!r}, which it has not")
+                        if r <= 0:
+                            continue
+                        # the black boxes on the net (and the parent, for a port) on one
+                        # side, the cell's own devices, wiring and subcells on the other
+                        inner = f"{cpath}/{port}_int"
+                        ress.append((cmap.get(port, f"{cpath}/{port}"), inner, r))
+                        csplit[port] = inner
+                    walk(child, cpath, cmap, csplit)
                 else:
                     raise ValueError(f"extracted netlist calls unknown cell {model!r}")
             else:
@@ -139,6 +153,17 @@ def flatten(subs: dict[str, Subckt], top: str, passives: list | None = None,
     t = subs[top]
     walk(t, "", {p: p for p in t.ports})
     return t.ports, fingers, caps, ress
+
+
+def _nets(sub: Subckt) -> set[str]:
+    """Every net a cell's own elements name (its ports included where used)."""
+    out = set(sub.ports)
+    for tok in sub.lines:
+        if tok[0][0].upper() in "CR":
+            out.update(tok[1:3])
+        elif tok[0][0].upper() == "X":
+            out.update([t for t in tok[1:] if "=" not in t][:-1])
+    return out
 
 
 def merge(fingers: list[Finger]) -> list[dict]:

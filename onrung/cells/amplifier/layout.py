@@ -526,15 +526,18 @@ def gain_rfmode(dev: dict) -> bool:
 def extract(al: AmpLayout, run_dir: Path, timeout: float = 900):
     """Whole-block extraction (Magic, from the layout's own .mag files): devices, wiring C and
     coupling; every spiral and every run's inductance a black box with its model nested; the
-    gain cells' pin wiring R (their own extresist) lumped at each instance."""
+    gain cells' wiring R (their own extresist) lumped at each instance on the nets the cell's
+    own extracted view lumps it (out, and src between its spiral and the transistors: the
+    same choice, gain_cell.SERIES_R_NETS)."""
+    from onrung.cells import gain_cell as gc
     from onrung.cells.amplifier import PINS
     from onrung.signoff import extract as X
     run_dir = Path(run_dir).resolve()
-    rr = X.resistance_report(al.run_dir, "gain_cell", ("in", "out", "vcas"), run_dir / "gain_r",
+    rr = X.resistance_report(al.run_dir, gc.CELL, gc.SERIES_R_NETS, run_dir / "gain_r",
                              timeout=timeout)
-    series = {k: rr[k]["effective_ohm"] for k in ("in", "out", "vcas")}
+    series = {k: rr[k]["effective_ohm"] for k in gc.SERIES_R_NETS}
     res = X.extract(al.run_dir, al.cell, PINS, run_dir / "pex", timeout=timeout,
                     variants={"": {"pre_layout": 1}}, blackboxes=blackboxes(al.plan),
-                    rfmode=gain_rfmode, series_r_cells={"gain_cell": series})
+                    rfmode=gain_rfmode, series_r_cells={gc.CELL: series})
     res.summary["gain_cell_series_r_ohm"] = series
     return res

@@ -164,7 +164,8 @@ def layout() -> bool:
     ok &= results.signoff(BLOCK, "extraction", s["devices"] > 0,
                           f"{s['devices']} devices ({s['fingers']} fingers merged), {s['caps']} "
                           f"capacitors, {len(s['blackboxes'])} two-port black boxes (spirals and "
-                          f"runs), pin C fF {s['c_total_fF']}", time.monotonic() - t0,
+                          f"runs), pin C fF {s['c_total_fF']}; each gain cell's wiring R ohm "
+                          f"{s.get('gain_cell_series_r_ohm')}", time.monotonic() - t0,
                           netlist=str(px.netlist))
     kept, detail = spirals_kept(s, al.plan)
     ok &= results.signoff(BLOCK, "extraction keeps spirals", kept, detail, 0.0)

@@ -42,6 +42,11 @@ PINS = ("in", "out", "vcas", "sub")
 #: labelled internal nets (the extraction reports their resistance and capacitance too)
 NETS = ("src",)
 CELL = "gain_cell"
+#: nets whose extracted metal resistance (extresist) is lumped into every extracted view of the
+#: cell, alone or in a block (src: from its label at the source inductor's port to the
+#: transistors); in/vcas are left out: their extracted path is mostly gate poly, which the
+#: kit's rfmode=1 model already charges (it would count twice; docs/extraction.md)
+SERIES_R_NETS = ("out", "src")
 #: the source inductor (see the module docstring)
 LS_DEFAULT = SpiralParams(w=3.0, s=2.1, d=19.58, nr=1, port_side="west")
 

@@ -33,7 +33,8 @@ swaps, the extraction), `layout_steps.py` (the flow steps and the faults).
   the spiral's cell edge (its IND marker is 1.8 µm inside) is the line's edge, so no line metal
   lies inside an IND marker (the kit's LVS takes every TopMetal2 inside IND for the inductor's:
   a line overlapping IND by 4.2 µm came out as w = 4.2 µm and a wrong d).  Spiral cells never
-  overlap; the pitch is set by the larger of the gain cell (120.2 µm + 8) and the sum of two
+  overlap; the pitch is set by the larger of the gain cell (120.2 µm + 10: the 8 µm ground strap
+  between cells with 1 µm to either cell's box) and the sum of two
   neighbouring spirals' half-sizes.
 * **Ends**: the input GSG pad (west, at the gate line) feeds the on-chip DC block, turned 90°
   so its pins sit on the line; the drain-line termination (turned 180°) above the drain line
@@ -117,8 +118,16 @@ neighbouring spirals' coupling |k| ≤ 0.02 where their cells touch (docs/route.
 * Extraction: 54 devices (199 fingers merged), ~1060 capacitors, 30 two-port black boxes
   (6 line spirals, 3 source inductors, 21 runs); every spiral's LA and LB on two distinct
   nets, the floorplan's (`amplifier extraction keeps spirals`).  The gain cells' devices get
-  the kit's RF model (rfmode=1), the bias cell's not; each gain cell's pin wiring R from its
-  own extresist (in 1.22, out 0.70, vcas 1.22 Ω) is lumped at each instance.
+  the kit's RF model (rfmode=1), the bias cell's not; each gain cell's wiring R from its own
+  extresist is lumped at each instance on the nets the cell's own extracted view lumps it
+  (`gain_cell.SERIES_R_NETS`): out 0.70 Ω, and src 0.48 Ω between the source spiral and the
+  transistors (Magic makes src a port of the nested gain cell; the spiral stays on the outer
+  side of the resistor, the fingers and src's capacitance go behind it:
+  `pex_reduce.flatten`).  in and vcas get none, as in the cell's view: their extracted path
+  is mostly gate poly, which rfmode=1 already charges (docs/extraction.md).
+  Until the closing review of issue 8 the block's view lumped in, out and vcas and left src
+  out: the reverse of the cell's choice, and optimistic (no source degeneration by the
+  wiring).
 
 ## Not extracted, and why it is small
 
@@ -128,5 +137,3 @@ neighbouring spirals' coupling |k| ≤ 0.02 where their cells touch (docs/route.
   between runs and other sections' spirals, and of the ground network: not in the netlist.
 * The ground is one node: the G pads, rings and buses are strapped wide, their L and R are not
   extracted.
-* The source net's wiring R inside each gain cell (0.48 Ω, in series with its 49 pH spiral)
-  is not lumped in the block's view (it is in the cell's own extracted view).
