@@ -77,7 +77,11 @@ check: setup
 
 # --- pytest, one process per test file, as many at once as there are cores (each file keeps
 # its own run folders); each file's output in build/pytest/<file>.out, printed whole
-TEST_FILES := $(sort $(basename $(notdir $(wildcard tests/test_*.py))))
+# the longest files first (measured: termination ~190 s, the spiral sweep and the pads ~125 s,
+# the CLI ~115 s, ...), so the cores stay busy to the end; every other file after them
+SLOW_TESTS := test_termination test_spiral_signoff test_pad test_cli test_bias test_amp_layout \
+              test_amplifier_bench test_fill test_layout_signoff test_bias_layout test_dcblock
+TEST_FILES := $(SLOW_TESTS) $(filter-out $(SLOW_TESTS),$(sort $(basename $(notdir $(wildcard tests/test_*.py)))))
 PYTESTS    := $(addprefix pytest-,$(TEST_FILES))
 .PHONY: pytest $(PYTESTS)
 pytest: $(PYTESTS)

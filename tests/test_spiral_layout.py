@@ -387,3 +387,18 @@ def test_param_diffs_unpaired_or_missing_fails():
 def test_extract_vs_params(lp, ok):
     p = SpiralParams(5.0, 2.1, 60.0, 2)
     assert (extract_vs_params(p, lp) == []) is ok
+
+
+def test_geometry_without_the_ring_contacts():
+    """spiral(p, ring=False) is spiral(p) without the tie ring's Cont array (what the model
+    reads is the same: conductor and vias), and the model is the same either way."""
+    from onrung.cells.spiral import model as M
+    for side in ("south", "west"):
+        p = SpiralParams(w=6, s=2.1, d=68.41, nr=2, port_side=side)
+        full, lean = spiral(p), spiral(p, ring=False)
+        assert [(t.layer, t.poly) for t in full.tap if t.layer != "Cont"] == \
+            [(t.layer, t.poly) for t in lean.tap]
+        assert sum(t.layer == "Cont" for t in full.tap) > 100
+        assert [s.poly for s in full.segments] == [s.poly for s in lean.segments]
+        assert [v.rect for v in full.vias] == [v.rect for v in lean.vias]
+        assert M.model_from_geometry(p, full).as_dict() == M.model(p).as_dict()

@@ -520,6 +520,16 @@ def _markers(pl: _Plan):
     tap = [("Activ", r, "tap") for r in ring(r1, r2)]
     tap += [("pSD", r, "tap") for r in ring(r1 - pe, r2 + pe)]
     tap += [("Metal1", r, "tap") for r in ring(r1, r2)]
+    markers += [("Metal1.pin", _rect(-r2, -r2, -r1, -r1), "pin_sub")]
+    labels += [("Metal1.text", "sub", (-rc, -rc))]
+    ports = {"LA": (-g - w / 2.0, -Y), "LB": (g + w / 2.0, -Y)}
+    return markers, labels, tap, ports, Y
+
+
+def _contacts(pl: _Plan) -> list:
+    """The tie ring's contact array (south frame, nm)."""
+    M = pl.A[0] + _nm(IND_MARGIN)
+    rc = M + _nm(TAP_GAP) + _nm(TAP_W) // 2
     c, pitch = _nm(CONT) // 2, _nm(CONT_PITCH)
     # symmetric about both axes: 0, ±pitch, ±2 pitch ... and the corners (Cnt.b clearance kept)
     K = (rc - 2 * c - _nm(0.18)) // pitch
@@ -527,11 +537,7 @@ def _markers(pl: _Plan):
     cts = [(-rc, -rc), (rc, -rc), (-rc, rc), (rc, rc)]
     for v in along:
         cts += [(v, -rc), (v, rc), (-rc, v), (rc, v)]
-    tap += [("Cont", _rect(cx - c, cy - c, cx + c, cy + c), "tap") for cx, cy in cts]
-    markers += [("Metal1.pin", _rect(-r2, -r2, -r1, -r1), "pin_sub")]
-    labels += [("Metal1.text", "sub", (-rc, -rc))]
-    ports = {"LA": (-g - w / 2.0, -Y), "LB": (g + w / 2.0, -Y)}
-    return markers, labels, tap, ports, Y
+    return [("Cont", _rect(cx - c, cy - c, cx + c, cy + c), "tap") for cx, cy in cts]
 
 
 # ------------------------------------------------------------------------------------------------
@@ -546,11 +552,16 @@ _ROT = {
 
 
 def _um(v: float) -> float:
+    if type(v) is int:      # whole nm (the drawing grid): v / NM is already the double nearest
+        return v / NM       # its µm value, which is what round(v / NM, 6) returns, only slower
     return round(v / NM, 6)
 
 
-def spiral(p: SpiralParams) -> Geometry:
-    """The drawn geometry of spiral ``p`` (µm). Pure: same parameters, same result."""
+def spiral(p: SpiralParams, ring: bool = True) -> Geometry:
+    """The drawn geometry of spiral ``p`` (µm). Pure: same parameters, same result.
+    ``ring=False`` leaves out the tie ring's contact array (about a thousand Cont squares; the
+    ring's Activ, pSD and Metal1 stay): the lumped model reads the conductor and its vias only,
+    and the design searches build thousands of geometries."""
     if not isinstance(p, SpiralParams):
         raise TypeError("spiral() takes a SpiralParams")
     pl = _plan(p.w, p.s, p.d, p.nr)
@@ -574,7 +585,8 @@ def spiral(p: SpiralParams) -> Geometry:
     mk, lb, tp, ports, Y = _markers(pl)
     markers = [Shape(n, tuple(P(v) for v in poly), role) for n, poly, role in mk]
     labels = [Label(n, t, P(xy)) for n, t, xy in lb]
-    tap = [Shape(n, tuple(P(v) for v in poly), role) for n, poly, role in tp]
+    tap = [Shape(n, tuple(P(v) for v in poly), role) for n, poly, role in (tp + _contacts(pl)
+                                                                              if ring else tp)]
     ports = {k: P(v) for k, v in ports.items()}
     yu = _um(Y)
     return Geometry(params=p, segments=segs, vias=vias, markers=markers, labels=labels, tap=tap,

@@ -524,7 +524,7 @@ def model(p) -> SpiralModel:
     key = (p.w, p.s, p.d, p.nr, getattr(p, "port_side", None))
     if key not in _CACHE:
         from onrung.cells.spiral.geometry import spiral
-        _CACHE[key] = model_from_geometry(p, spiral(p))
+        _CACHE[key] = model_from_geometry(p, spiral(p, ring=False))   # conductor and vias
     return SpiralModel(**_CACHE[key].as_dict())
 
 
