@@ -225,8 +225,9 @@ def print_studies(studies: list[dict], out=sys.stdout) -> None:
             print(f"\n{what}", file=out)
             keys = ("s21_avg", "s21_ripple", "s11_max", "s22_max", "pdc", "p1db_out", "pae", "t_settle")
             print(f"  {'':14s}" + "".join(f"{k:>11s}" for k in keys), file=out)
-            for n, f in figs.items():
-                print(f"  {n:14s}" + "".join(f"{f.get(k, float('nan')):11.2f}" for k in keys), file=out)
+            for n, f in figs.items():     # a figure not measured (a bench not run) shows "-"
+                print(f"  {n:14s}" + "".join(f"{f[k]:11.2f}" if k in f else f"{'-':>11s}"
+                                             for k in keys), file=out)
 
 
 def signoff_records(root: Path) -> list[dict]:

@@ -23,8 +23,8 @@ Steps (the Makefile chains them; each writes its result under build/results/):
   amp-size       the amplifier's sizing for every size, and its inputs against the extraction
   amp-sim        the table's size at every corner, both views: S, P1dB/PAE, DC power, enable
   amp-mc         the amplifier's fixed-seed Monte Carlo (the table's mc rows)
-  amp-sizes      the other sizes at tt (extracted cells), printed beside the table
-  sweep          the full forms (1 dB power steps) of amp-sim and amp-sizes
+  amp-sizes      the other sizes at tt (extracted cells), S-parameters and DC power, printed
+  sweep          the full forms (1 dB power steps) of amp-sim, and every bench of amp-sizes
   amp-layout     the table's size laid out whole: DRC, LVS, guard ring, extraction, views
   amp-fill       fill on a copy of the block, then the full deck with density
   amp-post       the post-layout view at every corner, the checks, the Monte Carlo
@@ -288,8 +288,7 @@ def _cell_steps():
     st = {"termination": term.step, "pad": pad.step, "bias-sim": bias.sim, "bias-mc": bias.mc,
           "bias-layout": bias.layout, "dcblock": dcb.step, "amp-size": amp.size,
           "amp-sim": amp.sim, "amp-mc": amp.mc, "amp-sizes": amp.sizes, "sweep": amp.sweep,
-          "amp-layout": amp_lay.layout, "amp-fill": amp_lay.fill, "amp-post": amp_lay.post,
-          **amp_lay.size_steps()}
+          "amp-layout": amp_lay.layout, "amp-fill": amp_lay.fill, "amp-post": amp_lay.post}
     fl = {**{f: (term.fault, term.fault_record) for f in term.FAULTS},
           **{f: (dcb.fault, dcb.fault_record) for f in dcb.FAULTS},
           **{f: (pad.fault, pad.fault_record) for f in pad.FAULTS},
@@ -395,6 +394,9 @@ def main(argv=None) -> int:
         from onrung import timing
         return timing.main(argv[1:])
     fn = STEPS.get(step)
+    if fn is None and step.startswith("amp-layout-n"):     # the table's other sizes (its sizes)
+        from onrung.cells.amplifier import layout_steps as amp_lay
+        fn = amp_lay.size_steps().get(step)
     if fn is None and step.startswith("fault-") and step[6:] in FAULTS:
         fn = lambda: _fault(step[6:])   # noqa: E731
     if fn is None and step.startswith("fault-") and step[6:] in CELL_FAULTS:

@@ -36,8 +36,17 @@ class Run:
         return self.run_dir / name
 
 
+def cores() -> int:
+    """The cores this process may run on (what `nproc` says: a CPU affinity mask, as under
+    taskset or a container's cpuset, counts; os.cpu_count() would see the whole machine)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except (AttributeError, OSError):     # not Linux
+        return max(1, os.cpu_count() or 1)
+
+
 def workers() -> int:
-    return max(1, int(os.environ.get("ONRUNG_JOBS", os.cpu_count() or 1)))
+    return max(1, int(os.environ.get("ONRUNG_JOBS", cores())))
 
 
 #: at most workers() ngspice processes at once in this process, however many pools call in

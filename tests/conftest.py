@@ -12,7 +12,7 @@ def require_kit(*tools: str) -> None:
         msg = str(e) if str(e).startswith("nokit") else f"nokit: {e}"
         if kit.kit_required():
             pytest.fail(f"{msg} (ONRUNG_REQUIRE_KIT=1: the kit is expected on this machine)")
-        pytest.skip(msg)
+        pytest.skip(msg)     # nokit: the one skip there is
 
 
 @pytest.fixture

@@ -220,3 +220,14 @@ def test_released_row_miss_names_the_release():
     fails, text = _run(recs)
     assert fails == ["amplifier.p1db"] and "[released in v0.1: FAILS CI]" in text
     assert "release v0.1 (N = 3" in text
+
+
+def test_sizes_study_shows_a_figure_not_measured_as_a_dash():
+    """The other sizes' printed table: what CI did not run (their P1dB, in make sweep) is "-",
+    never a number; what it ran is printed as measured."""
+    out = io.StringIO()
+    checker.print_studies([{"block": "study", "view": "amplifier", "corner": "sizes",
+                            "figures": {"n2": {"s21_avg": 9.0, "pdc": 26.9}}}], out=out)
+    row = next(ln for ln in out.getvalue().splitlines() if ln.strip().startswith("n2"))
+    cells = row.split()[1:]
+    assert cells[0] == "9.00" and cells[4] == "26.90" and cells[5] == "-" and "nan" not in row

@@ -77,6 +77,9 @@ def test_magic_runs_without_home(tmp_path, need_kit, home):
 def test_unknown_step_is_a_clear_error(tmp_path):
     r = _flow("fault-melted", tmp=tmp_path)
     assert r.returncode == 2 and "unknown step" in r.stderr
+    for size in ("amp-layout-n7", "amp-layout-n3"):     # no such size; the release size's is amp-layout
+        r = _flow(size, tmp=tmp_path)
+        assert r.returncode == 2 and "unknown step" in r.stderr
 
 
 def test_crashed_step_leaves_a_fail_record(tmp_path, need_kit):
@@ -89,6 +92,7 @@ def test_crashed_step_leaves_a_fail_record(tmp_path, need_kit):
         repo = tmp_path / "repo"
         shutil.copytree(REPO / "onrung", repo / "onrung")
         shutil.copytree(REPO / "spec", repo / "spec")
+        shutil.copytree(REPO / "docs", repo / "docs")        # the table names its release note
         cwd = repo
     else:
         cwd = REPO
@@ -112,7 +116,8 @@ def test_makefile_signs_off_every_other_size():
     assert [int(x) for x in re.search(r"^AMP_SIZES := (.*)$", mk, re.M).group(1).split()] == want
     g = timing.make_graph()
     for n in want:
-        assert f"amp-layout-n{n}" in g["signoff"] and f"amp-layout-n{n}" in flow.STEPS
+        assert f"amp-layout-n{n}" in g["signoff"] and f"amp-layout-n{n}" in LS.size_steps()
         for s in LS.SIZE_STEPS:
             assert f"amplifier n{n} {s}" in checker.required_signoff()
-    assert f"amp-layout-n{c['cells']}" not in flow.STEPS
+    assert f"amp-layout-n{c['cells']}" not in LS.size_steps()
+    assert "amp-layout-n7" not in LS.size_steps()

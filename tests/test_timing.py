@@ -47,3 +47,20 @@ def test_makefile_graph_is_read():
     assert "amp-layout" in g["amp-post"]
     assert timing.step_prereqs("amp-size", g, {"sim", "sim-extracted", "pad", "dcblock", "extract",
                                                "layout"}) == {"sim", "sim-extracted", "pad", "dcblock"}
+
+
+def test_pools_follow_the_cores_this_process_may_use():
+    """The ngspice pools count the cores as nproc does (an affinity mask counts), so a 2-core
+    run starts 2 ngspice at once, not one per core of the whole machine."""
+    import shutil
+    import subprocess
+    import sys
+    from onrung import sim
+    nproc = int(subprocess.run(["nproc"], capture_output=True, text=True).stdout)
+    assert sim.cores() == nproc
+    if shutil.which("taskset"):
+        code = "from onrung import sim; print(sim.cores(), sim.workers())"
+        r = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", code], capture_output=True,
+                           text=True, env={k: v for k, v in __import__("os").environ.items()
+                                           if k != "ONRUNG_JOBS"}, cwd=timing.REPO)
+        assert r.stdout.split() == ["1", "1"], r.stderr

@@ -4,7 +4,8 @@
              against the current extraction (gate amp.sizing_inputs)
   amp-sim    the N of the table (3) at every corner, both views: S-parameters, large signal,
              DC power, enable; the independent checks; Touchstone per corner
-  amp-sizes  the other sizes at tt (extracted view): their rows' figures, printed
+  amp-sizes  the other sizes at tt (extracted view): S-parameters and DC power, printed
+             (every bench in `make sweep`)
   amp-mc     fixed-seed Monte Carlo (mismatch) of the table's mc rows
 
 The amplifier's extracted view takes each cell's extracted netlist from its own flow step
@@ -157,9 +158,17 @@ def mc() -> bool:
     return True
 
 
+#: what amp-sizes runs for the other sizes in CI (short): S-parameters, DC power and their
+#: checks; their large-signal and enable benches (P1dB, PAE, settling) run in `make sweep`.
+#: The rows bind the table's size, which runs every bench at every corner; the other sizes'
+#: large-signal runs were half the flow's simulation time on 2 cores, for printed figures.
+SIZES_SHORT_BENCHES = ("sp",)
+
+
 def sizes(short: bool = True) -> bool:
-    """The table's other sizes at tt on the extracted view: every row's figure, printed
-    beside the table (the rows bind the table's size)."""
+    """The table's other sizes at tt on the extracted view, printed beside the table (the
+    rows bind the table's size): short, S-parameters and DC power (SIZES_SHORT_BENCHES);
+    full (`make sweep`), every bench."""
     from onrung.cells.amplifier import bench
     t0 = time.monotonic()
     cond = bench.Conditions.from_spec()
@@ -168,7 +177,8 @@ def sizes(short: bool = True) -> bool:
     def one(n):     # the sizes side by side; onrung.sim caps the ngspice runs at the cores
         p = A.AmpParams(n=n)
         return bench.run_corners(p, "extracted", extracted_parts(p), root=BUILD / "amplifier",
-                                 corners=("tt",), cond=cond, short=short)["tt"]
+                                 corners=("tt",), cond=cond, short=short,
+                                 **({"benches": SIZES_SHORT_BENCHES} if short else {}))["tt"]
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(others) or 1) as ex:
         out = {f"n{n}": f for n, f in zip(others, ex.map(one, others))}

@@ -177,6 +177,13 @@ The other sizes at tt (printed beside the table; the rows are the 3-cell amplifi
 
 (n = 2 would miss S11 and P1dB; the checks hold at every size.)
 
+Since the closing review of issue 8, CI's `amp-sizes` runs the other sizes' S-parameter and
+DC benches (with their checks) only; their large-signal and enable benches (P1dB, PAE,
+settling) run in `make sweep`, and the table above came from such a run.  The rows bind the
+3-cell amplifier, which runs every bench at every corner in CI; on 2 cores the other sizes'
+large-signal runs were some 8 minutes of a 50-minute CI for printed figures.  Every other size
+is now laid out and signed off in CI instead (`amp-layout-n<N>`, docs/amplifier_layout.md).
+
 Monte Carlo (schematic view, tt, 20 samples, seeds 1–20; the table's run is on the extracted
 view): s21_avg 11.33 ± 0.03 dB (11.26 … 11.37), pdc 38.9 ± 0.6 mW (37.8 … 39.9); 4.6 s wall.
 
