@@ -162,20 +162,24 @@ the cells' current density). Two amplifier facts enter:
 | (c) | 3e−9 | 7e−10 | −4e−10 | 2e−16 | 0 | ± 0.01 |
 | (d) | 0.88 | 0.89 | 0.85 | 0.88 | 0.83 | 0.67–1.5 |
 
-The other sizes at tt (printed beside the table; the rows are the 3-cell amplifier's):
+The other sizes at tt (printed beside the table; the rows are the 3-cell amplifier's), the
+full form (`make sweep`: 1 dB power steps), extracted cells, after the N = 2 pitch change of
+issue 8's review (docs/amplifier_layout.md):
 
-| figure | n = 2 | 3 | 4 | 5 | 6 |
-|---|---|---|---|---|---|
-| s21_avg dB | 9.00 | 11.32 | 12.65 | 13.40 | 13.83 |
-| s21_ripple dB | 1.68 | 2.27 | 2.95 | 3.60 | 4.15 |
-| s11_max dB | −9.13 | −11.41 | −10.84 | −10.33 | −10.62 |
-| s22_max dB | −10.64 | −11.56 | −12.96 | −14.77 | −17.03 |
-| pdc mW | 26.9 | 39.1 | 51.3 | 63.5 | 75.7 |
-| p1db_out dBm | 3.36 | 5.52 | 6.71 | 7.47 | 8.05 |
-| t_settle ns | 23.7 | 23.7 | 23.9 | 24.2 | 24.8 |
-| (d) | 0.88 | 0.88 | 0.89 | 0.90 | 0.93 |
+| figure | n = 2 | 4 | 5 | 6 |
+|---|---|---|---|---|
+| s21_avg dB | 8.67 | 12.68 | 13.69 | 14.40 |
+| s21_ripple dB | 0.94 | 2.08 | 2.50 | 2.74 |
+| s11_max dB | −12.19 | −14.10 | −13.90 | −14.29 |
+| s22_max dB | −10.79 | −13.08 | −14.94 | −16.95 |
+| pdc mW | 26.3 | 50.2 | 62.2 | 74.1 |
+| p1db_out dBm | 3.00 | 6.45 | 7.33 | 8.00 |
+| pae % | 6.4 | 8.4 | 8.4 | 8.3 |
+| t_settle ns | 27.5 | 27.6 | 27.9 | 28.3 |
+| (d) | 0.90 | 0.90 | 0.91 | 0.93 |
 
-(n = 2 would miss S11 and P1dB; the checks hold at every size.)
+(n = 2 would miss P1dB, n = 4..6 the stretch flatness; the checks hold at every size.  The
+full form of these four sizes took 10.7 min wall, 68 CPU-minutes, on 8 cores.)
 
 Since the closing review of issue 8, CI's `amp-sizes` runs the other sizes' S-parameter and
 DC benches (with their checks) only; their large-signal and enable benches (P1dB, PAE,

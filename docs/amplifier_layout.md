@@ -127,7 +127,29 @@ neighbouring spirals' coupling |k| ≤ 0.02 where their cells touch (docs/route.
   is mostly gate poly, which rfmode=1 already charges (docs/extraction.md).
   Until the closing review of issue 8 the block's view lumped in, out and vcas and left src
   out: the reverse of the cell's choice, and optimistic (no source degeneration by the
-  wiring).
+  wiring): at tt it read S21 average 11.48 dB and 39.1 mW, now 11.31 dB and 38.0 mW (the
+  cells' extracted views give 11.18 dB and 38.3 mW).
+
+## The other sizes (`make amp-layout-n<N>`, in CI)
+
+Every other size of the table (`conditions.amplifier.sizes`) is drawn by the same tiler in its
+own run folder (build/amplifier/layout/n<N>/) and signed off: the full deck without density,
+LVS with every device's sizes, the guard-ring check.  Fill and the deck with density run on
+the release size only (the issue allows it); `bin/onrung amp --cells N gds` fills any size.
+
+| N | outline (µm) | pitch (µm) | line spirals | runs | DRC | LVS (circuits, devices, pins) | gates in rings |
+|---|---|---|---|---|---|---|---|
+| 2 | 801.7 × 928.1 | 130.5 | 4 | 15 | 0 | match (10, 26, 34) | 151 in 3 |
+| 3 | 1051.2 × 948.0 | 190.0 | 6 | 21 | 0 | match (11, 27, 37) | 199 in 4 |
+| 4 | 1339.3 × 952.6 | 214.0 | 8 | 27 | 0 | match (12, 28, 40) | 247 in 5 |
+| 5 | 1698.7 × 988.2 | 242.5 | 10 | 33 | 0 | match (13, 29, 43) | 295 in 6 |
+| 6 | 1865.8 × 970.8 | 226.0 | 12 | 39 | 0 | match (14, 30, 46) | 343 in 7 |
+
+The first run of this step found N = 2 not clean: 4 × M1.b, its ground strap between the two
+gain cells 0.165 µm from cell 2's ring.  At N = 2 the pitch is the gain cell's own
+(120.2 µm + CELL_GAP), and CELL_GAP was the strap's width (8 µm), so the strap filled the
+gap to the cells' boxes, 0.165 µm outside their ring metal.  CELL_GAP is now the strap plus
+1 µm either side; N = 3..6 (pitch set by the spirals) did not move.
 
 ## Not extracted, and why it is small
 

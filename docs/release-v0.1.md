@@ -14,34 +14,47 @@ cap_cmim w/l/m, inductor w/s/d/nr); the guard-ring check (199 gates in 4 rings).
 Extraction of the whole block (Magic) with every spiral and every run's inductance kept as a
 two-port model.
 
-**Figures** (post-layout: the block's own extraction; short-form benches; limits in force =
-the brief's, confirmed at the first milestone):
+**Figures** (post-layout: the block's own extraction, every spiral and run a two-port model,
+each gain cell's out and src wiring R lumped; short-form benches; limits in force = the
+brief's, confirmed at the first milestone):
 
 | row | limit | tt 27 | ss −40 | ss 85 | ff −40 | ff 85 | worst | margin |
 |---|---|---|---|---|---|---|---|---|
-| S21 average 2–14 GHz (dB) | ≥ 6 | 11.48 | 11.53 | 9.99 | 12.61 | 11.16 | 9.99 | +3.99 dB |
-| S11 (dB) | ≤ −9.5 | −14.58 | −14.80 | −15.18 | −13.89 | −14.35 | −13.89 | 4.39 dB |
-| S22 (dB) | ≤ −8.5 | −11.86 | −10.50 | −10.73 | −13.26 | −13.82 | −10.50 | 2.00 dB |
-| P1dB at 5 GHz (dBm) | ≥ 3.6 | 5.51 | 5.15 | 4.48 | 6.05 | 5.30 | 4.48 | +0.88 dB |
-| DC power (mW) | ≤ 81 | 39.1 | 34.1 | 33.7 | 46.3 | 45.8 | 46.3 | 34.7 mW |
-| enable to S21 within 1 dB (ns) | ≤ 100 | 27.2 | 34.0 | 32.1 | 21.8 | 20.2 | 34.0 | 66 ns |
-| flatness ± (dB), stretch | ≤ 2 | 1.57 | 1.80 | 1.71 | 1.50 | 1.32 | 1.80 | |
-| PAE at P1dB (%), stretch | – | 8.4 | 8.9 | 7.5 | 8.3 | 6.9 | | |
+| S21 average 2–14 GHz (dB) | ≥ 6 | 11.31 | 11.35 | 9.86 | 12.40 | 11.00 | 9.86 | +3.86 dB |
+| S11 (dB) | ≤ −9.5 | −15.03 | −15.20 | −15.29 | −14.34 | −14.78 | −14.34 | 4.84 dB |
+| S22 (dB) | ≤ −8.5 | −11.75 | −10.43 | −10.67 | −13.09 | −13.64 | −10.43 | 1.93 dB |
+| P1dB at 5 GHz (dBm) | ≥ 3.6 | 5.41 | 5.05 | 4.39 | 5.99 | 5.23 | 4.39 | +0.79 dB |
+| DC power (mW) | ≤ 81 | 38.0 | 33.2 | 32.9 | 44.8 | 44.5 | 44.8 | 36.2 mW |
+| enable to S21 within 1 dB (ns) | ≤ 100 | 27.1 | 34.0 | 32.1 | 21.8 | 20.2 | 34.0 | 66 ns |
+| flatness ± (dB), stretch | ≤ 2 | 1.43 | 1.66 | 1.58 | 1.33 | 1.17 | 1.66 | |
+| PAE at P1dB (%), stretch | – | 8.4 | 8.9 | 7.5 | 8.4 | 6.9 | | |
 
-Monte Carlo (mismatch, 20 fixed seeds, tt, post-layout): S21 average 11.49 ± 0.03 dB
-(11.45–11.54), DC power 39.04 ± 0.45 mW (38.05–40.10).
+Beside them at tt: the amplifier from the cells' schematic netlists 11.51 dB, −11.45 / −11.88 dB,
+5.61 dBm, 39.1 mW, 26.9 ns; from the cells' extracted views (the first milestone's view, every
+corner in CI) 11.18 dB and 38.3 mW.
 
-Independent checks (every corner): S21 from .sp vs an AC run ≤ 4e-8 dB; the large-signal
-bench's small-signal gain vs S21 at 5 GHz −0.011 dB worst; DC power vs the sum of the probed
-currents ≤ 1e-8; enable settling / first-order estimate 0.84–0.90.
+Monte Carlo (mismatch, 20 fixed seeds, tt, post-layout): S21 average 11.32 ± 0.03 dB
+(11.27–11.37), DC power 37.97 ± 0.43 mW (37.01–38.99).
 
-**Planted faults, all caught**: gain-cell width halved (S21 row: 4.95 dB at ss 85), drain
-termination shorted (LVS), a spacing cut (DRC M1.b), a guard ring removed (guard check), an
-open in the gate line (LVS), a spiral with one turn less (LVS) — plus the cells' own.
+Independent checks (every corner): S21 from .sp vs an AC run ≤ 4.0e-8 dB; the large-signal
+bench's small-signal gain vs S21 at 5 GHz −0.010 dB worst; DC power vs the sum of the probed
+currents ≤ 5.1e-9; enable settling / first-order estimate 0.84–0.90.
+
+**Planted faults, all caught**: gain-cell width halved (S21 row: 4.86 dB at ss 85), drain
+termination shorted (LVS), a spacing cut (DRC M1.b), a guard ring removed (guard check: 144 of
+199 gates outside a ring), an open in the gate line (LVS), a spiral with one turn less (LVS) —
+plus the cells' own.
+
+**The other sizes** (N = 2, 4, 5, 6): drawn by the same tiler and signed off in CI (DRC full
+deck without density 0, LVS match, guard ring), docs/amplifier_layout.md; simulated at tt from
+the cells' extracted views (S-parameters and DC power in CI, every bench in `make sweep`).
+
+**In the table** (`releases:` in spec/onrung.yaml): v0.1 cut every binding row of the table;
+none of them may go back on `not_yet_met` (the table refuses to load), so from here a miss
+fails CI.
 
 **Known limits** (docs/amplifier_layout.md): the extraction is of the unfilled block; mutual
 inductance between sections and the ground network's L are not in the netlist (within a
 section, runs-to-section mutuals ≤ 1.9 % of its L, checked); the output bias tee of the bench
-is an ideal 100 nH / 100 µF (the lab's needs L/50 Ω ≪ 100 ns).  Other sizes (N = 2, 4, 5, 6)
-are built and simulated from the cells' extracted views at tt (N = 2's P1dB, 3.0 dBm, is
-below the 3.6 dBm the 3-cell rows ask; the rows bind N = 3).
+is an ideal 100 nH / 100 µF (the lab's needs L/50 Ω ≪ 100 ns).  The rows bind N = 3; the
+other sizes' figures are printed, not gated.
