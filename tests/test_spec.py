@@ -95,6 +95,9 @@ def test_release_v01_cut_the_amplifier_rows():
     (lambda d: d["releases"][0].pop("cells"), "exactly tag, note, cells, rows"),
     (lambda d: d["releases"].append(dict(d["releases"][0])), "duplicate tag"),
     (lambda d: d["releases"][0].__setitem__("rows", []), "names the rows it cut"),
+    (lambda d: d["releases"][0].__setitem__("cells", "3"), "cells must be an integer"),
+    (lambda d: d["releases"][0].__setitem__("cells", True), "cells must be an integer"),
+    (lambda d: d.__setitem__("releases", {"tag": "v0.1"}), "'releases' must be a list"),
 ])
 def test_release_is_kept(tmp_path, edit, msg):
     """From the first release on, a released row can not be waived by listing it again."""

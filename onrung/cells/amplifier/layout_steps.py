@@ -41,7 +41,8 @@ FAULTS = {"amp_gain_half": ("gain_half", "s21"), "amp_term_short": ("term_short"
           "amp_open": ("open", "lvs"), "amp_spiral_turn": ("spiral_turn", "lvs")}
 
 
-SIZE_STEPS = ("layout", "drc", "lvs", "guard ring")
+#: what amp-layout and every amp-layout-n<N> record first (_draw_and_signoff)
+SIZE_STEPS = STEPS[:4]
 
 
 def other_sizes() -> list[int]:
@@ -140,24 +141,9 @@ def layout() -> bool:
         results.placeholder(BLOCK, s)
     cond, p = _params()
     run = ROOT / "clean"
-    al = L.build(p, run / "gds")
+    ok, al = _draw_and_signoff(p, run, "", "(outline at the shapes' extent, no seal ring)",
+                               notes=True)
     fp = al.plan.floorplan
-    o = fp.outline_box()
-    ok = results.signoff(BLOCK, "layout", True,
-                         f"{p.cell}: {o.w:.1f} x {o.h:.1f} um (outline at the shapes' extent, no "
-                         f"seal ring); pitch {fp.pitch} um; {len(fp.spirals)} line spirals, "
-                         f"{len(fp.runs)} routed runs; " + "; ".join(fp.notes), al.seconds,
-                         gds=str(al.gds))
-    d = _drc(al.gds, al.cell, run / "drc")
-    ok &= results.signoff(BLOCK, "drc", d.clean, f"full deck without density: {d.count} violations"
-                          + ("" if d.clean else f" {d.per_rule}"), d.seconds)
-    v = _lvs(al, run / "lvs")
-    ok &= results.signoff(BLOCK, "lvs", v.match, f"match {v.counts}" if v.match else
-                          "MISMATCH: " + "; ".join(v.reasons[:4]), v.seconds)
-    t0 = time.monotonic()
-    g = _guard(al.gds, al.cell)
-    ok &= results.signoff(BLOCK, "guard ring", g.ok, g.summary() if hasattr(g, "summary") else
-                          str(g), time.monotonic() - t0)
     t0 = time.monotonic()
     px = L.extract(al, run / "ext")
     s = px.summary
@@ -181,29 +167,36 @@ def layout() -> bool:
 def layout_size(n: int) -> bool:
     """``make amp-layout-n<N>``: another size drawn whole by the same tiler and signed off
     (DRC without density, LVS with every device's sizes, the guard-ring check)."""
-    from onrung.cells.amplifier import layout as L
     for s in SIZE_STEPS:
         results.placeholder(BLOCK, f"n{n} {s}")
-    p = A.AmpParams(n)
-    run = ROOT / f"n{n}"
+    return _draw_and_signoff(A.AmpParams(n), ROOT / f"n{n}", f"n{n} ")[0]
+
+
+def _draw_and_signoff(p: A.AmpParams, run: Path, prefix: str, outline_note: str = "",
+                      notes: bool = False):
+    """Draw the block (run/gds) and record its SIZE_STEPS (``<prefix>layout``, ``drc``, ``lvs``,
+    ``guard ring``): the full deck without density, LVS with every device's sizes, the
+    guard-ring check.  Returns (all passed, the AmpLayout)."""
+    from onrung.cells.amplifier import layout as L
     al = L.build(p, run / "gds")
     fp = al.plan.floorplan
     o = fp.outline_box()
-    ok = results.signoff(BLOCK, f"n{n} layout", True,
-                         f"{p.cell}: {o.w:.1f} x {o.h:.1f} um; pitch {fp.pitch} um; "
-                         f"{len(fp.spirals)} line spirals, {len(fp.runs)} routed runs", al.seconds,
-                         gds=str(al.gds))
+    ok = results.signoff(BLOCK, f"{prefix}layout", True,
+                         f"{p.cell}: {o.w:.1f} x {o.h:.1f} um{' ' + outline_note if outline_note else ''}"
+                         f"; pitch {fp.pitch} um; {len(fp.spirals)} line spirals, "
+                         f"{len(fp.runs)} routed runs" + ("; " + "; ".join(fp.notes) if notes else ""),
+                         al.seconds, gds=str(al.gds))
     d = _drc(al.gds, al.cell, run / "drc")
-    ok &= results.signoff(BLOCK, f"n{n} drc", d.clean, f"full deck without density: {d.count} "
+    ok &= results.signoff(BLOCK, f"{prefix}drc", d.clean, f"full deck without density: {d.count} "
                           "violations" + ("" if d.clean else f" {d.per_rule}"), d.seconds)
     v = _lvs(al, run / "lvs")
-    ok &= results.signoff(BLOCK, f"n{n} lvs", v.match, f"match {v.counts}" if v.match else
+    ok &= results.signoff(BLOCK, f"{prefix}lvs", v.match, f"match {v.counts}" if v.match else
                           "MISMATCH: " + "; ".join(v.reasons[:4]), v.seconds)
     t0 = time.monotonic()
     g = _guard(al.gds, al.cell)
-    ok &= results.signoff(BLOCK, f"n{n} guard ring", g.ok, g.summary() if hasattr(g, "summary")
+    ok &= results.signoff(BLOCK, f"{prefix}guard ring", g.ok, g.summary() if hasattr(g, "summary")
                           else str(g), time.monotonic() - t0)
-    return ok
+    return ok, al
 
 
 def route_coupling(fp) -> bool:
